@@ -160,31 +160,6 @@ C {lab_pin.sym} 1000 930 0 0 {name=l88 lab=gate}
 C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=CU3H model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 870 0 0 {name=l89 lab=mid3}
 C {lab_pin.sym} 1100 930 0 0 {name=l90 lab=gate}
-T {estimated wire loads} 0 1000 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1080 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1050 0 0 {name=l91 lab=rf_in}
-C {lab_pin.sym} 0 1110 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 1080 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 100 1050 0 0 {name=l93 lab=gate}
-C {lab_pin.sym} 100 1110 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1080 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 1050 0 0 {name=l95 lab=out}
-C {lab_pin.sym} 200 1110 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1080 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1050 0 0 {name=l97 lab=gp}
-C {lab_pin.sym} 300 1110 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1080 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 1050 0 0 {name=l99 lab=mid0}
-C {lab_pin.sym} 400 1110 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 1080 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 500 1050 0 0 {name=l101 lab=mid1}
-C {lab_pin.sym} 500 1110 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1080 0 0 {name=CW7 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 600 1050 0 0 {name=l103 lab=mid2}
-C {lab_pin.sym} 600 1110 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 1080 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 1050 0 0 {name=l105 lab=mid3}
-C {lab_pin.sym} 700 1110 0 0 {name=l106 lab=vss}
 C {sg13g2_pr/rhigh.sym} -200 300 0 0 {name=RG0 w=0.5e-6 l=73.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 270 0 0 {name=lg0a lab=b0}
 C {lab_pin.sym} -200 330 0 0 {name=lg0b lab=g0}
