@@ -14,10 +14,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 -560 0 0 {name=CC model=cap_cmim w=73e-6 l=73e-6 m=
 C {lab_pin.sym} 0 -590 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 -530 0 0 {name=l2 lab=gate}
 T {8 pF, 50 ohm at 403.5 MHz against the load} 20 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -560 0 0 {name=RL w=4e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -560 0 0 {name=RL w=4e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -590 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 -530 0 0 {name=l4 lab=gate}
-T {about 350 ohm, sets the inverter gain near 13 dB and biases the gate at vdd} 320 -620 0 0 0.2 0.2 {}
+T {about 650 ohm, sets the inverter gain near 17 dB and biases the gate at vdd} 320 -620 0 0 0.2 0.2 {}
 T {follower} 0 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MF l=0.13u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=vdd}

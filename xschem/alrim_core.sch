@@ -27,15 +27,15 @@ C {lab_pin.sym} 20 -530 0 0 {name=l5 lab=out}
 C {lab_pin.sym} -20 -560 0 0 {name=l6 lab=gp}
 C {lab_pin.sym} 20 -590 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -560 0 0 {name=l8 lab=vdd}
-T {30 times the bias replica, sets the inverter current} 40 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -480 0 0 {name=RF w=0.5e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {26 times the bias replica, sets the inverter current} 40 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -480 0 0 {name=RF w=0.5e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -510 0 0 {name=l9 lab=fb}
 C {lab_pin.sym} 400 -450 0 0 {name=l10 lab=gate}
-T {about 7.5 kohm, input resistance and gain} 420 -480 0 0 0.2 0.2 {}
+T {about 13.5 kohm, scaled with the buffer's load for the match} 420 -480 0 0 0.2 0.2 {}
 T {pmos gate coupling and bias} 0 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CC model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -230 0 0 {name=l11 lab=gp}
-C {lab_pin.sym} 0 -170 0 0 {name=l12 lab=gate}
+C {lab_pin.sym} 0 -230 0 0 {name=l11 lab=gate}
+C {lab_pin.sym} 0 -170 0 0 {name=l12 lab=gp}
 T {2.5 pF, six times the pmos gate} 20 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 -200 0 0 {name=RB w=0.5e-6 l=9.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l13 lab=gp}
@@ -72,94 +72,94 @@ C {sg13g2_pr/rhigh.sym} 300 80 0 0 {name=RPD w=0.5e-6 l=75e-6 model=rhigh body=v
 C {lab_pin.sym} 300 50 0 0 {name=l33 lab=rf_in}
 C {lab_pin.sym} 300 110 0 0 {name=l34 lab=vss}
 T {200 kohm, pad defined with no antenna} 320 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 80 0 0 {name=CF model=cap_cmim w=46.2e-6 l=46.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 50 0 0 {name=l35 lab=rf_in}
-C {lab_pin.sym} 600 110 0 0 {name=l36 lab=gate}
-T {fixed part, 3.2 pF with code 8 at the centre} 620 80 0 0 0.2 0.2 {}
-T {bank bit 0, one 90 fF unit} 0 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 600 80 0 0 {name=CF model=cap_cmim w=33e-6 l=33e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 50 0 0 {name=l35 lab=gate}
+C {lab_pin.sym} 600 110 0 0 {name=l36 lab=rf_in}
+T {fixed part, 1.6 pF, bottom plate on rf_in to keep the gate light} 620 80 0 0 0.2 0.2 {}
+T {bank bit 0, one 216 fF unit, top plate on the gate} 0 200 0 0 0.3 0.3 {}
 T {200 kohm gate resistors keep the kit buffers' noise off the switches} -300 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MS0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MS0 l=0.13u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l37 lab=rf_in}
 C {lab_pin.sym} -20 300 0 0 {name=l38 lab=g0}
 C {lab_pin.sym} 20 330 0 0 {name=l39 lab=mid0}
 C {lab_pin.sym} 20 300 0 0 {name=l40 lab=vss}
-T {6 um per unit, branch q near 15} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 300 0 0 {name=RD0 w=0.5e-6 l=327e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {15 um per unit, branch q near 17} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 300 0 0 {name=RD0 w=0.5e-6 l=135e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 270 0 0 {name=l41 lab=mid0}
 C {lab_pin.sym} 200 330 0 0 {name=l42 lab=vss}
-T {890 kohm, 80 ns with the unit} 220 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CU0 model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 270 0 0 {name=l43 lab=mid0}
-C {lab_pin.sym} 400 330 0 0 {name=l44 lab=gate}
+T {370 kohm, 80 ns with the unit} 220 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CU0 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 270 0 0 {name=l43 lab=gate}
+C {lab_pin.sym} 400 330 0 0 {name=l44 lab=mid0}
 T {bank bit 1, two units, switch and pull-down scaled as bit 0} 0 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MS1 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MS1 l=0.13u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l45 lab=rf_in}
 C {lab_pin.sym} -20 500 0 0 {name=l46 lab=g1}
 C {lab_pin.sym} 20 530 0 0 {name=l47 lab=mid1}
 C {lab_pin.sym} 20 500 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/rhigh.sym} 200 500 0 0 {name=RD1 w=0.5e-6 l=163e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 500 0 0 {name=RD1 w=0.5e-6 l=67.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 470 0 0 {name=l49 lab=mid1}
 C {lab_pin.sym} 200 530 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CU1A model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 470 0 0 {name=l51 lab=mid1}
-C {lab_pin.sym} 400 530 0 0 {name=l52 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=CU1B model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 470 0 0 {name=l53 lab=mid1}
-C {lab_pin.sym} 500 530 0 0 {name=l54 lab=gate}
+C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CU1A model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 470 0 0 {name=l51 lab=gate}
+C {lab_pin.sym} 400 530 0 0 {name=l52 lab=mid1}
+C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=CU1B model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 470 0 0 {name=l53 lab=gate}
+C {lab_pin.sym} 500 530 0 0 {name=l54 lab=mid1}
 T {bank bit 2, four units, switch and pull-down scaled as bit 0} 0 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MS2 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MS2 l=0.13u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l55 lab=rf_in}
 C {lab_pin.sym} -20 700 0 0 {name=l56 lab=g2}
 C {lab_pin.sym} 20 730 0 0 {name=l57 lab=mid2}
 C {lab_pin.sym} 20 700 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/rhigh.sym} 200 700 0 0 {name=RD2 w=0.5e-6 l=82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 700 0 0 {name=RD2 w=0.5e-6 l=33.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 670 0 0 {name=l59 lab=mid2}
 C {lab_pin.sym} 200 730 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 700 0 0 {name=CU2A model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 670 0 0 {name=l61 lab=mid2}
-C {lab_pin.sym} 400 730 0 0 {name=l62 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} 500 700 0 0 {name=CU2B model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 670 0 0 {name=l63 lab=mid2}
-C {lab_pin.sym} 500 730 0 0 {name=l64 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CU2C model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 670 0 0 {name=l65 lab=mid2}
-C {lab_pin.sym} 600 730 0 0 {name=l66 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=CU2D model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 670 0 0 {name=l67 lab=mid2}
-C {lab_pin.sym} 700 730 0 0 {name=l68 lab=gate}
+C {sg13g2_pr/cap_cmim.sym} 400 700 0 0 {name=CU2A model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 670 0 0 {name=l61 lab=gate}
+C {lab_pin.sym} 400 730 0 0 {name=l62 lab=mid2}
+C {sg13g2_pr/cap_cmim.sym} 500 700 0 0 {name=CU2B model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 670 0 0 {name=l63 lab=gate}
+C {lab_pin.sym} 500 730 0 0 {name=l64 lab=mid2}
+C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CU2C model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 670 0 0 {name=l65 lab=gate}
+C {lab_pin.sym} 600 730 0 0 {name=l66 lab=mid2}
+C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=CU2D model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 670 0 0 {name=l67 lab=gate}
+C {lab_pin.sym} 700 730 0 0 {name=l68 lab=mid2}
 T {bank bit 3, eight units, switch and pull-down scaled as bit 0} 0 800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MS3 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MS3 l=0.13u w=120u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l69 lab=rf_in}
 C {lab_pin.sym} -20 900 0 0 {name=l70 lab=g3}
 C {lab_pin.sym} 20 930 0 0 {name=l71 lab=mid3}
 C {lab_pin.sym} 20 900 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/rhigh.sym} 200 900 0 0 {name=RD3 w=0.5e-6 l=41e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 900 0 0 {name=RD3 w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 870 0 0 {name=l73 lab=mid3}
 C {lab_pin.sym} 200 930 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CU3A model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 870 0 0 {name=l75 lab=mid3}
-C {lab_pin.sym} 400 930 0 0 {name=l76 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} 500 900 0 0 {name=CU3B model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 870 0 0 {name=l77 lab=mid3}
-C {lab_pin.sym} 500 930 0 0 {name=l78 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CU3C model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 870 0 0 {name=l79 lab=mid3}
-C {lab_pin.sym} 600 930 0 0 {name=l80 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CU3D model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 870 0 0 {name=l81 lab=mid3}
-C {lab_pin.sym} 700 930 0 0 {name=l82 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CU3E model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 870 0 0 {name=l83 lab=mid3}
-C {lab_pin.sym} 800 930 0 0 {name=l84 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CU3F model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 870 0 0 {name=l85 lab=mid3}
-C {lab_pin.sym} 900 930 0 0 {name=l86 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=CU3G model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 870 0 0 {name=l87 lab=mid3}
-C {lab_pin.sym} 1000 930 0 0 {name=l88 lab=gate}
-C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=CU3H model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 870 0 0 {name=l89 lab=mid3}
-C {lab_pin.sym} 1100 930 0 0 {name=l90 lab=gate}
+C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CU3A model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 870 0 0 {name=l75 lab=gate}
+C {lab_pin.sym} 400 930 0 0 {name=l76 lab=mid3}
+C {sg13g2_pr/cap_cmim.sym} 500 900 0 0 {name=CU3B model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 870 0 0 {name=l77 lab=gate}
+C {lab_pin.sym} 500 930 0 0 {name=l78 lab=mid3}
+C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CU3C model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 870 0 0 {name=l79 lab=gate}
+C {lab_pin.sym} 600 930 0 0 {name=l80 lab=mid3}
+C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CU3D model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 870 0 0 {name=l81 lab=gate}
+C {lab_pin.sym} 700 930 0 0 {name=l82 lab=mid3}
+C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CU3E model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l83 lab=gate}
+C {lab_pin.sym} 800 930 0 0 {name=l84 lab=mid3}
+C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CU3F model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 870 0 0 {name=l85 lab=gate}
+C {lab_pin.sym} 900 930 0 0 {name=l86 lab=mid3}
+C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=CU3G model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 870 0 0 {name=l87 lab=gate}
+C {lab_pin.sym} 1000 930 0 0 {name=l88 lab=mid3}
+C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=CU3H model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 870 0 0 {name=l89 lab=gate}
+C {lab_pin.sym} 1100 930 0 0 {name=l90 lab=mid3}
 C {sg13g2_pr/rhigh.sym} -200 300 0 0 {name=RG0 w=0.5e-6 l=73.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 270 0 0 {name=lg0a lab=b0}
 C {lab_pin.sym} -200 330 0 0 {name=lg0b lab=g0}
