@@ -2,45 +2,50 @@
 .include $ROOT/src/spice/alrim.spice
 .include $ROOT/src/spice/alrim_cal_cosim.model
 
-.param reset_again=3.5u
+.param reset_again=3.7u
 .include $ROOT/benches/powerup.inc
 
 * reltol 1e-3 and the trapezoidal rule: 1.7 times shorter than reltol 1e-4, and at a 100 ps step gear damps the match and reads the tone gain 0.4 dB low
 .option reltol=1e-3 method=trap
 
 .control
-save v(rf_out) v(done) v(code3) v(code2) v(code1) v(code0) i(vdd) v(xdut.xlna.xcore.gp) v(xdut.xlna.vbp) v(xdut.xlna.out) v(vdd)
-tran 100p 6.9u 0 100p
+save v(rf_out) v(done) v(code3) v(code2) v(code1) v(code0) i(vdd) v(xdut.xlna.xcore.gp) v(xdut.xlna.vbp) v(xdut.xlna.out) v(vdd) @n.xdut.xlna.xbuffer.xmf.nsg13_lv_nmos[ids]
+tran 100p 7.3u 0 100p
 
 * first calibration
 meas tran t_done when v(done)=0.6 rise=1
 let done_us = (t_done - 90n)*1e6
 print done_us
-meas tran c3 find v(code3) at=3.4u
-meas tran c2 find v(code2) at=3.4u
-meas tran c1 find v(code1) at=3.4u
-meas tran c0 find v(code0) at=3.4u
+meas tran c3 find v(code3) at=3.6u
+meas tran c2 find v(code2) at=3.6u
+meas tran c1 find v(code1) at=3.6u
+meas tran c0 find v(code0) at=3.6u
 let code_first = 8*(c3 gt 0.5) + 4*(c2 gt 0.5) + 2*(c1 gt 0.5) + (c0 gt 0.5)
 print code_first
 
 * receive: tone gain over half the source emf, and supply current
 * amplitude from the rms less the mean over 60 whole periods of the tone
-meas tran level avg v(rf_out) from=3.3u to=3.448699u
-meas tran level_rms rms v(rf_out) from=3.3u to=3.448699u
+meas tran level avg v(rf_out) from=3.5u to=3.648699u
+meas tran level_rms rms v(rf_out) from=3.5u to=3.648699u
 let amplitude = sqrt(2*(level_rms^2 - level^2))
 let gain_db = 20*log10(amplitude/10m)
 print gain_db
-meas tran idd avg i(vdd) from=3.3u to=3.45u
+meas tran idd avg i(vdd) from=3.5u to=3.65u
 let rx_ma = -idd*1e3
 print rx_ma
-meas tran out_high max v(xdut.xlna.out) from=3.3u to=3.45u
-meas tran vdd_low min v(vdd) from=3.3u to=3.45u
+meas tran out_high max v(xdut.xlna.out) from=3.5u to=3.65u
+meas tran vdd_low min v(vdd) from=3.5u to=3.65u
 let pmos_vds_min = vdd_low - out_high
 print pmos_vds_min
 
+* follower's least drain current while the tone is on
+meas tran follower_min min @n.xdut.xlna.xbuffer.xmf.nsg13_lv_nmos[ids] from=3.5u to=3.65u
+let follower_min_ua = follower_min*1e6
+print follower_min_ua
+
 * core bias settled: pmos gate within 1 mV of its final value, 2 percent of the core current at gm/id 20
-meas tran gp_final avg v(xdut.xlna.xcore.gp) from=3.3u to=3.45u
-meas tran vbp_final avg v(xdut.xlna.vbp) from=3.3u to=3.45u
+meas tran gp_final avg v(xdut.xlna.xcore.gp) from=3.5u to=3.65u
+meas tran vbp_final avg v(xdut.xlna.vbp) from=3.5u to=3.65u
 let gate_error = v(xdut.xlna.xcore.gp) - v(xdut.xlna.vbp) - gp_final + vbp_final
 let settled_at = 90n
 let window = 90n
@@ -57,14 +62,14 @@ print startup_ns
 
 * second calibration after a new reset
 meas tran t_done2 when v(done)=0.6 rise=2
-meas tran d3 find v(code3) at=6.85u
-meas tran d2 find v(code2) at=6.85u
-meas tran d1 find v(code1) at=6.85u
-meas tran d0 find v(code0) at=6.85u
+meas tran d3 find v(code3) at=7.15u
+meas tran d2 find v(code2) at=7.15u
+meas tran d1 find v(code1) at=7.15u
+meas tran d0 find v(code0) at=7.15u
 let code_second = 8*(d3 gt 0.5) + 4*(d2 gt 0.5) + 2*(d1 gt 0.5) + (d0 gt 0.5)
 print code_second
-meas tran level2 avg v(rf_out) from=6.7u to=6.848699u
-meas tran level2_rms rms v(rf_out) from=6.7u to=6.848699u
+meas tran level2 avg v(rf_out) from=7.1u to=7.248699u
+meas tran level2_rms rms v(rf_out) from=7.1u to=7.248699u
 let amplitude2 = sqrt(2*(level2_rms^2 - level2^2))
 let gain_second_db = 20*log10(amplitude2/10m)
 print gain_second_db

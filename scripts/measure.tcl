@@ -157,3 +157,52 @@ proc measure::window {text from to} {
     }
     return [list $times $values]
 }
+
+# trapezoid mean of a waveform over its own time points
+proc measure::mean {times values} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "a mean needs two or more pairs of time and value"
+    }
+    set area 0.0
+    set first [number [lindex $times 0] time]
+    set last [number [lindex $times end] time]
+    if {$last <= $first} {
+        error "the times of a mean do not advance"
+    }
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t0 [number [lindex $times [expr {$i - 1}]] time]
+        set t1 [number [lindex $times $i] time]
+        set v0 [number [lindex $values [expr {$i - 1}]] value]
+        set v1 [number [lindex $values $i] value]
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$area / ($last - $first)}]
+}
+
+# index of the largest value, the first of equals
+proc measure::best {values} {
+    if {[llength $values] == 0} {
+        error "no values to pick the best of"
+    }
+    set best 0
+    for {set i 0} {$i < [llength $values]} {incr i} {
+        if {[number [lindex $values $i] value] > [lindex $values $best]} {
+            set best $i
+        }
+    }
+    return $best
+}
+
+# the value furthest from zero, with its sign
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "no values to pick the worst of"
+    }
+    set worst 0.0
+    foreach value $values {
+        if {abs([number $value value]) > abs($worst)} {
+            set worst [expr {double($value)}]
+        }
+    }
+    return $worst
+}

@@ -54,26 +54,26 @@ module alrim_cal_tb;
     end
 
     task automatic check_sequence(input int n);
-        if (track !== 1'b0)
-            fail("track still high after a rising edge");
-        if (cal_en !== (n < 57))
+        if (track !== (n >= 13 && n < 17))
+            fail($sformatf("track is %b after a rising edge", track));
+        if (cal_en !== (n < 65))
             fail($sformatf("cal_en is %b", cal_en));
         if (fast !== (n < 9))
             fail($sformatf("fast is %b", fast));
-        if (done !== (n >= 57))
+        if (done !== (n >= 65))
             fail($sformatf("done is %b", done));
-        if (strobe !== (n >= 9 && n < 57 && (n - 9) % 3 == 2))
+        if (strobe !== (n >= 17 && n < 65 && (n - 17) % 3 == 2))
             fail($sformatf("strobe is %b", strobe));
-        if (n < 9 && b !== 4'd8)
+        if (n >= 1 && n < 17 && b !== 4'd0)
             fail($sformatf("b is %0d in the bias wait", b));
-        if (n >= 9 && n < 57 && b !== 4'((n - 9) / 3))
-            fail($sformatf("b is %0d, expected %0d", b, (n - 9) / 3));
+        if (n >= 17 && n < 65 && b !== 4'((n - 17) / 3))
+            fail($sformatf("b is %0d, expected %0d", b, (n - 17) / 3));
     endtask
 
     always @(posedge track) begin
-        if (!strobe)
-            fail("track outside the strobe");
-        if (b == 4'd0)
+        if (!strobe && !(edge_count >= 12 && edge_count < 17))
+            fail("track outside the strobe and the end of the bias wait");
+        if (b == 4'd0 && strobe)
             tracked_zero = 1'b1;
     end
 

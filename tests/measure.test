@@ -119,4 +119,44 @@ test window-garbled {a line of three columns is an error} -body {
     measure::window "1e-9 0.5 0.4\n" 0 1
 } -returnCodes error -result {a wrdata line has two columns: '1e-9 0.5 0.4'}
 
+test mean-known {a ramp from 0 to 2 V on uneven steps averages 1 V} -body {
+    format %.6f [measure::mean {0 1e-9 3e-9 4e-9} {0 0.5 1.5 2}]
+} -result 1.000000
+
+test mean-step {a step half way weighs by time, not by points} -body {
+    format %.5f [measure::mean {0 1e-9 1.001e-9 1.002e-9 2e-9} {0 0 1 1 1}]
+} -result 0.49975
+
+test mean-short {one point is an error} -body {
+    measure::mean {0} {1}
+} -returnCodes error -result {a mean needs two or more pairs of time and value}
+
+test mean-garbled {a garbled value is an error} -body {
+    measure::mean {0 1e-9} {0 x1}
+} -returnCodes error -match glob -result {value is not a finite number*}
+
+test best-known {the largest gain wins} -body {
+    measure::best {20.1 20.6 20.3}
+} -result 1
+
+test best-orders {unequal values in both orders} -body {
+    list [measure::best {19.0 22.5 21.0 20.0}] [measure::best {20.0 21.0 22.5 19.0}]
+} -result {1 2}
+
+test best-first {the first of equal values} -body {
+    measure::best {1.0 2.0 2.0}
+} -result 1
+
+test best-empty {no values is an error} -body {
+    measure::best {}
+} -returnCodes error -result {no values to pick the best of}
+
+test worst-sign {the largest magnitude keeps its sign} -body {
+    list [measure::worst {0.02 -0.31 0.12}] [measure::worst {-0.12 0.31 -0.02}]
+} -result {-0.31 0.31}
+
+test worst-garbled {a garbled value is an error} -body {
+    measure::worst {0.1 nan}
+} -returnCodes error -match glob -result {value is not a finite number*}
+
 cleanupTests

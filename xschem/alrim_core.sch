@@ -64,10 +64,10 @@ C {lab_pin.sym} 1020 -230 0 0 {name=l29 lab=fast_b}
 C {lab_pin.sym} 1020 -260 0 0 {name=l30 lab=vdd}
 T {minimum inverter for fast_b} 1040 -200 0 0 0.2 0.2 {}
 T {input network} 0 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 80 0 0 {name=CSH model=cap_cmim w=28.3e-6 l=28.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 80 0 0 {name=CSH model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 50 0 0 {name=l31 lab=gate}
 C {lab_pin.sym} 0 110 0 0 {name=l32 lab=vss}
-T {1.2 pF shunt, sets the match's loaded q} 20 80 0 0 0.2 0.2 {}
+T {0.73 pF shunt, with the gate wiring sets the loaded q and the real part of the match} 20 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 80 0 0 {name=RPD w=0.5e-6 l=75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 50 0 0 {name=l33 lab=rf_in}
 C {lab_pin.sym} 300 110 0 0 {name=l34 lab=vss}

@@ -36,10 +36,10 @@ T {fingers of at most 10u} 1545 860 0 0 0.15 0.15 {}
 T {steering side} 45 1140 0 0 0.15 0.15 {}
 T {40 kohm, 10 uA of full swing sets the top of det} 345 1140 0 0 0.15 0.15 {}
 T {second ripple pole, about 5 ns} 645 1140 0 0 0.15 0.15 {}
-T {40 uA buffer tail, charges hold within 20 ns} 945 1140 0 0 0.15 0.15 {}
+T {120 uA buffer tail, settles hold to 0.1 mV within the track pulse} 945 1140 0 0 0.15 0.15 {}
 T {unity-gain buffer input} 1245 1140 0 0 0.15 0.15 {}
 T {unity-gain buffer output side} 1545 1140 0 0 0.15 0.15 {}
-T {mirror load} 45 1440 0 0 0.15 0.15 {}
+T {mirror load, three times the first cut with the tail} 45 1440 0 0 0.15 0.15 {}
 T {mirror load} 345 1440 0 0 0.15 0.15 {}
 T {0.6 pF, takes the charge of hold at track and filters the buffer} 645 1440 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=in}
@@ -167,27 +167,27 @@ C {lab_pin.sym} 300 1230 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=C6 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=l91 lab=steer}
 C {lab_pin.sym} 600 1230 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=M20 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=M20 l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 880 1200 0 0 {name=l94 lab=ib}
 C {lab_pin.sym} 920 1230 0 0 {name=l95 lab=buffer_tail}
 C {lab_pin.sym} 920 1200 0 0 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M21 l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M21 l=0.3u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l97 lab=buffer_tail}
 C {lab_pin.sym} 1180 1200 0 0 {name=l98 lab=steer}
 C {lab_pin.sym} 1220 1230 0 0 {name=l99 lab=mirror}
 C {lab_pin.sym} 1220 1200 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=M22 l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=M22 l=0.3u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 0 {name=l101 lab=buffer_tail}
 C {lab_pin.sym} 1480 1200 0 0 {name=l102 lab=det}
 C {lab_pin.sym} 1520 1230 0 0 {name=l103 lab=det}
 C {lab_pin.sym} 1520 1200 0 0 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M23 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M23 l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l105 lab=mirror}
 C {lab_pin.sym} -20 1500 0 0 {name=l106 lab=mirror}
 C {lab_pin.sym} 20 1530 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 20 1500 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=M24 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=M24 l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 0 {name=l109 lab=det}
 C {lab_pin.sym} 280 1500 0 0 {name=l110 lab=mirror}
 C {lab_pin.sym} 320 1530 0 0 {name=l111 lab=vss}

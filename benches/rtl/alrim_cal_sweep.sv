@@ -41,13 +41,14 @@ module alrim_cal_sweep (
     // report and forced sweep after done
     // The calibration bench reads each step in a fixed window. Counted in
     // rising clock edges, edge 1 being the first after rst_n rises:
-    //   done, chosen code on b        edge 57
-    //   first on b                    edges 59 to 61
-    //   last on b                     edges 61 to 63
-    //   forced code k (0 to 15)       edges 63 + 2k to 65 + 2k
+    //   done, chosen code on b        edge 65
+    //   first on b                    edges 67 to 69
+    //   last on b                     edges 69 to 71
+    //   forced code k (0 to 15)       edges 71 + 3k to 74 + 3k
     // cal_en stays high from done to the end of the sweep, so det is settled at code 0.
-    //   chosen code back, cal_en low  edge 95
-    // At 20 MHz, forced code k holds from (62 + 2k) * 50 ns after edge 1.
+    //   chosen code back, cal_en low  edge 119
+    // At 20 MHz, forced code k holds from (70 + 3k) * 50 ns after edge 1, for the
+    // 150 ns that a code lasts in the calibration itself.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             report     <= 3'd0;
@@ -63,7 +64,7 @@ module alrim_cal_sweep (
                     phase    <= 2'd0;
                     code     <= 4'd0;
                 end
-            end else if (phase == 2'd1) begin
+            end else if (phase == 2'd2) begin
                 phase <= 2'd0;
                 if (code == 4'd15) begin
                     sweeping <= 1'b0;

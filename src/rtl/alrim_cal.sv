@@ -18,7 +18,8 @@ module alrim_cal (
     localparam logic [3:0] RESET_CODE = 4'd8;
 
     logic [1:0] state;
-    logic [2:0] count;
+    logic [3:0] count;
+    logic       pretrack;
     logic [3:0] first;
     logic [3:0] last;
     logic       track_armed;
@@ -33,31 +34,40 @@ module alrim_cal (
     // close to that edge costs one cycle and needs no synchronizer.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state  <= WAIT;
-            count  <= 3'd0;
-            b      <= RESET_CODE;
-            fast   <= 1'b1;
-            cal_en <= 1'b0;
-            strobe <= 1'b0;
-            done   <= 1'b0;
+            state    <= WAIT;
+            count    <= 4'd0;
+            b        <= RESET_CODE;
+            fast     <= 1'b1;
+            cal_en   <= 1'b0;
+            strobe   <= 1'b0;
+            done     <= 1'b0;
+            pretrack <= 1'b0;
         end else begin
             case (state)
+                // bias wait
+                // Code 0 goes on with cal_en, so the bank's largest step and the core
+                // bias settle during the wait, and hold tracks det for the last four
+                // cycles so that code 0 is judged from a hold that already sits on it.
                 WAIT: begin
                     cal_en <= 1'b1;
+                    b      <= 4'd0;
                     if (cal_en)
-                        count <= count + 3'd1;
-                    if (count == 3'd7) begin
-                        state <= SWEEP;
-                        count <= 3'd0;
-                        fast  <= 1'b0;
-                        b     <= 4'd0;
+                        count <= count + 4'd1;
+                    if (count == 4'd7)
+                        fast <= 1'b0;
+                    if (count == 4'd11)
+                        pretrack <= 1'b1;
+                    if (count == 4'd15) begin
+                        state    <= SWEEP;
+                        count    <= 4'd0;
+                        pretrack <= 1'b0;
                     end
                 end
 
                 SWEEP: begin
-                    strobe <= (count == 3'd1);
-                    if (count == 3'd2) begin
-                        count <= 3'd0;
+                    strobe <= (count == 4'd1);
+                    if (count == 4'd2) begin
+                        count <= 4'd0;
                         if (b == 4'd15) begin
                             state  <= FINISHED;
                             b      <= sum[4:1];
@@ -67,7 +77,7 @@ module alrim_cal (
                             b <= b + 4'd1;
                         end
                     end else begin
-                        count <= count + 3'd1;
+                        count <= count + 4'd1;
                     end
                 end
 
@@ -98,6 +108,6 @@ module alrim_cal (
 
     // track falls with the strobe, at the edge that moves b on. Its two
     // inputs change at opposite clock edges, so the gate cannot glitch.
-    assign track = strobe && track_armed;
+    assign track = (strobe && track_armed) || pretrack;
 
 endmodule
