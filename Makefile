@@ -1,6 +1,6 @@
 CELLS = alrim_core alrim_bias alrim_buffer alrim_detector alrim_trackhold alrim_comparator
 
-.PHONY: all netlist logic layout layout-plot test tt comparator clean
+.PHONY: all netlist logic layout layout-plot rules test tt comparator clean
 
 all: netlist logic layout
 
@@ -14,6 +14,9 @@ layout:
 	rm -f build/layout/alrim_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/alrim_core.tcl < /dev/null
 	$(PYTHON_EXE) layout/alrim_core_fix.py build/layout/alrim_core.gds
+
+rules: layout
+	$(PYTHON_EXE) scripts/layout_rules.py build/layout/alrim_core.gds
 
 layout-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/alrim_core.gds -rd png=doc/alrim_core_layout.png

@@ -33,6 +33,17 @@ if {[catch {exec tclsh scripts/logic.tcl test 2>@1} log]} {
     incr passed
 }
 
+# the specification's own two layout rules on the drawn core
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+if {[catch {exec $python scripts/layout_rules.py build/layout/alrim_core.gds 2>@1} log]} {
+    puts $log
+    puts "test: layout rules on alrim_core failed"
+    incr failed
+} else {
+    puts $log
+    incr passed
+}
+
 # signoff, each configuration whole
 foreach config [lsort [glob -directory signoff *.toml]] {
     if {[string match *.limits.toml $config]} {
