@@ -57,14 +57,15 @@ set header "* calibration bench\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$
 # times from the sweep logic: rst_n released at 190 ns, so edge 1 is the clock edge at 200 ns; code 0 is
 # on from edge 1 and pretrack ends at 1.0 us; calibration code k is on from 1.0 us + 150 ns k (code 0 from
 # 1.0 us) and its strobe rises 100 ns later; the chosen code shows from edge 65, first from edge 67, last
-# from edge 69, and forced code k from edge 71 + 3k, that is from 3.7 us + 150 ns k; each forced code
-# settles 60 ns and its gain is read over 15 periods of the tone, its det over the last 10 ns of the code
+# from edge 69; forced code 0 holds from 3.7 us for 300 ns and forced code k from 3.85 us + 150 ns k for
+# 150 ns, so the last 150 ns of every forced code start at 3.85 us + 150 ns k; its gain is read over
+# 15 periods of the tone from 60 ns into them, and its det over their last 10 ns
 set period [expr {1 / 403.5e6}]
 set windows {}
 set late {}
 set strobes {}
 for {set code 0} {$code < 16} {incr code} {
-    set start [expr {3.7e-6 + 150e-9 * $code}]
+    set start [expr {3.85e-6 + 150e-9 * $code}]
     lappend windows [expr {$start + 60e-9}] [expr {$start + 60e-9 + 15 * $period}]
     lappend late [expr {$start + 138e-9}] [expr {$start + 148e-9}]
     lappend strobes [expr {1.1e-6 + 150e-9 * $code}]
@@ -76,7 +77,7 @@ append deck ".include \"$root/src/spice/alrim.spice\"\n"
 append deck ".model alrim_cal_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"sweep.vvp\"\] delay=200p\n"
 append deck ".option reltol=1e-3 method=trap\n.param reset_again=1\n.include \"$root/benches/powerup.inc\"\n"
 append deck ".control\nsave v(rf_out) v(done) v(code3) v(code2) v(code1) v(code0) v(xdut.det) v(xdut.hold) v(xdut.track) v(xdut.xlna.xcore.gate)\n"
-append deck "tran 100p 6.4u 0 100p\n"
+append deck "tran 100p 6.55u 0 100p\n"
 append deck "wrdata rf_out.txt v(rf_out)\n"
 append deck "wrdata gate.txt v(xdut.xlna.xcore.gate)\n"
 append deck "meas tran t_done when v(done)=0.6 rise=1\n"
@@ -120,7 +121,7 @@ for {set code 0} {$code < 16} {incr code} {
 }
 set shortfall [measure::shortfall $gains $chosen]
 set slope [measure::slope $gains $dets]
-set tone_gain [gain_between 6.15e-6 [expr {6.15e-6 + 60 * $period}]]
+set tone_gain [gain_between 6.3e-6 [expr {6.3e-6 + 60 * $period}]]
 
 # det at each strobe against det of the same code held for 150 ns, and hold against det at the end of each track
 set strobe_errors {}

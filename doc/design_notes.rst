@@ -179,3 +179,46 @@ The logic and the power-up and calibration benches were not run there.
   most 2.1 ns. At the hot crossings a strobe edge moves the floating hold by
   up to 2.2 mV while the latch regenerates and leaves 0.06 to 0.09 mV once it
   has settled.
+
+Drawing the core in Magic
+-------------------------
+
+The layout script met these failures on the way to a clean ``signoff run
+signoff/alrim_core.toml``:
+
+* In batch Magic, ``findlabel`` on a freshly loaded generator cell kept a
+  stale box and gave wrong pin positions. The script now resets the box with
+  ``box values 0 0 0 0`` after ``load``.
+* A helper procedure named ``label`` replaced Magic's own command, which the
+  kit's generators call. It is now ``port_label``.
+* The shunt capacitor was once drawn with its plates swapped. The first
+  cap_cmim terminal is the top plate, and every capacitor of the core now has
+  the gate on its top plate and the middle nodes, rf_in, gp and vss on the
+  bottom plates, as in the schematic.
+* The rf_in pull-down and the bit 0 pull-down came out 0.5 and 0.75 um short,
+  because Tcl divided two integers when a length was split into segments.
+* EXTBlock added over neighbouring resistor segments left 0.12 um gaps
+  (EXTB.b). The GDS fix-up closes gaps under 0.32 um.
+* The kit's MOS generator put the guard ring too close to the gate when the
+  contacts are on one side only (pSD.i, pSD.j), which ``set_y_to_guard``
+  mends, and its gate via broke M2.b on 0.5 um fingers, so the small
+  fast-settle devices take their own via above the contact row.
+* A narrow Metal5 notch where the feedback resistor's lead met the NMOS gate
+  row broke M5.a, and a reused variable name shorted the feedback resistor to
+  gp in LVS.
+* Listing alrim_bias, alrim_buffer and alrim_detector as cells of the core's
+  configuration failed core_stability, because a listed cell with no layout
+  is not measured in a configuration of kind analog. The stab deck's other
+  cells now come in through ``[spice] include`` as schematics.
+
+Measuring the layout rules
+--------------------------
+
+The rule script's wide-metal check first found no pair of two wide lines,
+because a separation check of a layer against its own wide part shields the
+pairs in KLayout's region API. The wide parts are now checked against each
+other and the rest of the layer against the wide parts. Growing the substrate
+ties by a Minkowski sum took 40 to 70 s for each radius on the kit's I/O cells,
+and plain sizing plus a disk at each nearby tie corner gave the same area to
+within 9 square database units in 15 random trials, in 0.75 s. An early crash
+first exited with 1, the code of a violation, and now exits with 2.

@@ -23,7 +23,7 @@ set sizes {
     rg0    {w 0.5   l 73.5  segments 2}
     rg1    {w 0.5   l 73.5  segments 2}
     rg2    {w 0.5   l 73.5  segments 2}
-    rg3    {w 0.5   l 73.5  segments 2}
+    rg3    {w 0.5   l 36.75 segments 1}
     cc     {w 40.8  l 40.8}
     csh    {w 22    l 22}
     cf     {w 33    l 33}

@@ -78,6 +78,7 @@ C {lab_pin.sym} 600 110 0 0 {name=l36 lab=rf_in}
 T {fixed part, 1.6 pF, bottom plate on rf_in to keep the gate light} 620 80 0 0 0.2 0.2 {}
 T {bank bit 0, one 216 fF unit, top plate on the gate} 0 200 0 0 0.3 0.3 {}
 T {200 kohm gate resistors keep the kit buffers' noise off the switches} -300 220 0 0 0.2 0.2 {}
+T {bit 3 takes 100 kohm, so its 120 um switch is fully on within the 100 ns before the strobe} -300 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MS0 l=0.13u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l37 lab=rf_in}
 C {lab_pin.sym} -20 300 0 0 {name=l38 lab=g0}
@@ -169,6 +170,6 @@ C {lab_pin.sym} -200 530 0 0 {name=lg1b lab=g1}
 C {sg13g2_pr/rhigh.sym} -200 700 0 0 {name=RG2 w=0.5e-6 l=73.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 670 0 0 {name=lg2a lab=b2}
 C {lab_pin.sym} -200 730 0 0 {name=lg2b lab=g2}
-C {sg13g2_pr/rhigh.sym} -200 900 0 0 {name=RG3 w=0.5e-6 l=73.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -200 900 0 0 {name=RG3 w=0.5e-6 l=36.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 870 0 0 {name=lg3a lab=b3}
 C {lab_pin.sym} -200 930 0 0 {name=lg3b lab=g3}

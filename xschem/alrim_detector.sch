@@ -16,7 +16,7 @@ T {cal_en inverter} 1245 -60 0 0 0.15 0.15 {}
 T {cal_en inverter} 1545 -60 0 0 0.15 0.15 {}
 T {grounds vbn while off} 45 240 0 0 0.15 0.15 {}
 T {holds det at vss while off} 345 240 0 0 0.15 0.15 {}
-T {about 40 fF, large against the gate node, input near 9 fF} 645 240 0 0 0.15 0.15 {}
+T {about 23 fF, divides rf_out by about 0.7 into the gate node, so det stays below its top at 24 dB of gain} 645 240 0 0 0.15 0.15 {}
 T {clamp diode, its shift adds to the follower's} 945 240 0 0 0.15 0.15 {}
 T {0.2 uA bleed, long and narrow to keep gate light} 1245 240 0 0 0.15 0.15 {}
 T {peak follower, weak inversion at 1 uA} 1545 240 0 0 0.15 0.15 {}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 320 270 0 0 {name=l29 lab=det}
 C {lab_pin.sym} 280 300 0 0 {name=l30 lab=cal_n}
 C {lab_pin.sym} 320 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l33 lab=in}
 C {lab_pin.sym} 600 330 0 0 {name=l34 lab=gate}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 600 630 0 0 {name=l54 lab=filtered}
 C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=C3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l55 lab=filtered}
 C {lab_pin.sym} 900 630 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C4 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C4 model=cap_cmim w=3.9e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l57 lab=gate_ref}
 C {lab_pin.sym} 1200 630 0 0 {name=l58 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

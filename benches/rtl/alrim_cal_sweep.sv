@@ -18,7 +18,7 @@ module alrim_cal_sweep (
     logic [2:0] report;
     logic       sweeping;
     logic       finished;
-    logic [1:0] phase;
+    logic [2:0] phase;
     logic [3:0] code;
     logic [3:0] shown;
 
@@ -44,28 +44,30 @@ module alrim_cal_sweep (
     //   done, chosen code on b        edge 65
     //   first on b                    edges 67 to 69
     //   last on b                     edges 69 to 71
-    //   forced code k (0 to 15)       edges 71 + 3k to 74 + 3k
-    // cal_en stays high from done to the end of the sweep, so det is settled at code 0.
-    //   chosen code back, cal_en low  edge 119
-    // At 20 MHz, forced code k holds from (70 + 3k) * 50 ns after edge 1, for the
-    // 150 ns that a code lasts in the calibration itself.
+    //   forced code 0                 edges 71 to 77
+    //   forced code k (1 to 15)       edges 74 + 3k to 77 + 3k
+    //   chosen code back, cal_en low  edge 122
+    // cal_en stays high from done to the end of the sweep. Code 0 holds twice as long
+    // as the others, because it follows the largest step of the bank; every other code
+    // holds the 150 ns that it lasts in the calibration itself. At 20 MHz, forced code k
+    // holds from (73 + 3k) * 50 ns after edge 1, code 0 from 70 * 50 ns.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             report     <= 3'd0;
             sweeping   <= 1'b0;
             finished   <= 1'b0;
-            phase      <= 2'd0;
+            phase      <= 3'd0;
             code       <= 4'd0;
         end else if (done && !finished) begin
             if (!sweeping) begin
                 report <= report + 3'd1;
                 if (report == 3'd5) begin
                     sweeping <= 1'b1;
-                    phase    <= 2'd0;
+                    phase    <= 3'd0;
                     code     <= 4'd0;
                 end
-            end else if (phase == 2'd2) begin
-                phase <= 2'd0;
+            end else if (phase == 3'd2 && code != 4'd0 || phase == 3'd5) begin
+                phase <= 3'd0;
                 if (code == 4'd15) begin
                     sweeping <= 1'b0;
                     finished <= 1'b1;
@@ -73,7 +75,7 @@ module alrim_cal_sweep (
                     code <= code + 4'd1;
                 end
             end else begin
-                phase <= phase + 2'd1;
+                phase <= phase + 3'd1;
             end
         end
     end
