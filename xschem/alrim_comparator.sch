@@ -110,60 +110,60 @@ C {lab_pin.sym} 1020 720 0 0 {name=l67 sig_type=std_logic lab=cal_off}
 C {lab_pin.sym} 1020 780 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {logic} 1060 740 0 0 0.2 0.2 {}
 T {strongarm latch, pmos input} 1500 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M14 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M14 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l69 sig_type=std_logic lab=strobe_b}
 C {lab_pin.sym} 1520 0 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -30 0 0 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 30 0 0 {name=l72 sig_type=std_logic lab=latch_tail}
-T {switch, 2 ns decisions at ss} 1560 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 150 0 0 {name=M15 l=0.75u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switch and current limit, so that the input pair integrates near weak inversion ahead of the cross pairs} 1560 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 150 0 0 {name=M15 l=1u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 150 0 0 {name=l73 sig_type=std_logic lab=amp_a}
 C {lab_pin.sym} 1520 150 0 0 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 120 0 0 {name=l75 sig_type=std_logic lab=latch_tail}
 C {lab_pin.sym} 1520 180 0 0 {name=l76 sig_type=std_logic lab=mid_a}
-T {6 um2, 1.3 mV sigma, a quarter of it at the input} 1560 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M16 l=0.75u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12 um2, 0.9 mV sigma, a quarter of it at the input, larger kicks amp_a harder at reset} 1560 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M16 l=1u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 300 0 0 {name=l77 sig_type=std_logic lab=amp_b}
 C {lab_pin.sym} 1520 300 0 0 {name=l78 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 270 0 0 {name=l79 sig_type=std_logic lab=latch_tail}
 C {lab_pin.sym} 1520 330 0 0 {name=l80 sig_type=std_logic lab=mid_b}
 T {matched to M15} 1560 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 450 0 0 {name=M17 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 450 0 0 {name=M17 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 450 0 0 {name=l81 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 1520 450 0 0 {name=l82 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 420 0 0 {name=l83 sig_type=std_logic lab=mid_a}
 C {lab_pin.sym} 1520 480 0 0 {name=l84 sig_type=std_logic lab=set}
-T {regeneration, L above minimum for matching, larger alone it regenerates too weakly} 1560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M18 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.6 um2, 2.5 mV sigma, 0.06 of it at the input behind the integration gain of M15} 1560 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M18 l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 600 0 0 {name=l85 sig_type=std_logic lab=set}
 C {lab_pin.sym} 1520 600 0 0 {name=l86 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 570 0 0 {name=l87 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 1520 630 0 0 {name=l88 sig_type=std_logic lab=reset}
 T {matched to M17} 1560 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=M19 l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=M19 l=0.8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 750 0 0 {name=l89 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 1520 750 0 0 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 720 0 0 {name=l91 sig_type=std_logic lab=set}
 C {lab_pin.sym} 1520 780 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {small, so that it joins the regeneration late and little of its offset reaches the input} 1560 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M20 l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.6 um2 and long, so that it joins the regeneration late, 0.02 of its offset at the input} 1560 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M20 l=0.8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 900 0 0 {name=l93 sig_type=std_logic lab=set}
 C {lab_pin.sym} 1520 900 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 870 0 0 {name=l95 sig_type=std_logic lab=reset}
 C {lab_pin.sym} 1520 930 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {matched to M19} 1560 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M21 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l97 sig_type=std_logic lab=strobe_b}
 C {lab_pin.sym} 2020 0 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 -30 0 0 {name=l99 sig_type=std_logic lab=mid_a}
 C {lab_pin.sym} 2020 30 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {reset, small to load the latch little} 2060 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {slow reset, spreads the kick of the latch reset on amp_a and amp_b} 2060 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=M22 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 150 0 0 {name=l101 sig_type=std_logic lab=strobe_b}
 C {lab_pin.sym} 2020 150 0 0 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 120 0 0 {name=l103 sig_type=std_logic lab=mid_b}
 C {lab_pin.sym} 2020 180 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {reset} 2060 140 0 0 0.2 0.2 {}
+T {matched to M21} 2060 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 300 0 0 {name=l105 sig_type=std_logic lab=strobe_b}
 C {lab_pin.sym} 2020 300 0 0 {name=l106 sig_type=std_logic lab=vss}
