@@ -1,6 +1,6 @@
 CELLS = alrim_core alrim_bias alrim_buffer alrim_detector alrim_trackhold alrim_comparator
 
-.PHONY: all netlist logic layout layout-plot rules test tt comparator clean
+.PHONY: all netlist logic layout layout-plot rules test tt comparator crossings schematic clean
 
 all: netlist logic layout
 
@@ -26,6 +26,13 @@ test: all
 
 tt: all
 	signoff sim signoff/alrim.toml system --corner tt
+
+# the crossings of the corners and the schematic's own figures, run by hand for the design notes and the datasheet
+crossings: all
+	signoff sim benches/crossings.toml cal stab detector comparator --corner ff_hot_low,ff_hot_low_wcs,ss_cold_bcs,sf_typ,fs_typ --samples 0 -j 8 --out build/crossings
+
+schematic: all
+	signoff sim signoff/alrim.toml cal system stab --schematic --samples 0 -j 8 --out build/schematic
 
 comparator: all
 	signoff sim signoff/alrim.toml comparator --corner tt

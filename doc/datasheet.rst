@@ -4,40 +4,39 @@ ALRIM datasheet
 ALRIM is a MedRadio receive low-noise amplifier for 401 to 406 MHz on IHP
 SG13G2, built in sg13_lv devices. It runs from 1.08 to 1.32 V at -20 to 85 C,
 takes a 50 ohm antenna through an off-chip 109 nH coil, and drives the 200 fF
-gate load of the mixer's transconductor. A power-up calibration of 3 us tunes
-its input match to the band.
+gate load of the mixer's transconductor. A power-up calibration of 3.3 us
+tunes its input match to the band.
 
 Signal path
 -----------
 
 The input is a series RLC match: the off-chip coil, an on-chip capacitor bank,
-and the input of a current-reuse inverter with a 1.2 pF shunt capacitor. The
-match's loaded Q of about 3 raises the voltage at the inverter's gates about
-10 dB above half the source's open-circuit voltage.
+and the input of a current-reuse inverter with a 0.73 pF shunt capacitor. The
+match raises the voltage at the inverter's gates above half the source's
+open-circuit voltage by its loaded Q.
 
 The inverter is an NMOS of 140/0.13 um and a PMOS of 200/0.13 um, both in weak
 inversion, sharing 380 uA. The PMOS gate is AC coupled through 2.5 pF and
 biased from the replica voltage vbp through 27 kohm, which a switch shorts
-while fast is high. An rppd feedback resistor
-of about 7.5 kohm from the output to the NMOS gate sets the input resistance
-and holds the NMOS at the current that the PMOS mirrors. The inverter's load
-is the 350 ohm gate-bias resistor of the buffer behind an 8 pF coupling
-capacitor, so the inverter gives about 13 dB. The buffer is an NMOS source
-follower of 60/0.13 um on a 140 uA sink.
+while fast is high. An rppd feedback resistor of about 13.5 kohm from the
+output to the NMOS gate sets the input resistance and holds the NMOS at the
+current that the PMOS mirrors. The inverter's load is the buffer's gate-bias
+resistor of about 650 ohm behind an 8 pF coupling capacitor, so the inverter
+gives about 17 dB. The buffer is an NMOS source follower of 60/0.13 um on a
+140 uA sink.
 
 Why the bank is on chip and the coil off chip
 ---------------------------------------------
 
-The match's Q makes its centre frequency sensitive to the MIM capacitance
-(plus or minus 10 percent between the kit's capacitor corners) and to the
-inverter's input capacitance. At the fixed reset code the worst S11 over the
-band falls from -19.3 dB at tt to -11.2 dB at ss_cold, and the best code
-moves from 8 at tt to between 0 and 15 across the corners and their
-crossings. The series capacitor is therefore a 4-bit binary bank of 90 fF
-cap_cmim units, each bit switched by an sg13_lv NMOS on the rf_in side, on
-top of a fixed 3.2 pF, so it spans 3.2 to 4.55 pF. Code 8 is the centre at
-tt. At ss transistors with bcs passives and at ff with wcs passives, the best
-code lies at the ends of the bank (15 and 0).
+The match's centre frequency follows the MIM capacitance (plus or minus
+10 percent between the kit's capacitor corners, on the series and the shunt
+capacitors alike) and the inverter's input capacitance. At the fixed reset
+code 8 the worst S11 over the band reaches -12.0 dB at ss_cold and -13.5 dB at
+ss_hot_bcs, against -19.2 dB at tt. The series capacitor is therefore a 4-bit
+binary bank of 216 fF cap_cmim units, each bit switched by an sg13_lv NMOS
+(15 um a unit) on the rf_in side, beside a fixed 1.63 pF. Every capacitor has
+its top plate on the gate. On the extracted core the best code lies between 5
+and 12 at the five corners and the crossings, inside codes 1 to 14.
 
 The 109 nH coil stays off chip as a lumped model with a Q of 30 (9.2 ohm in
 series). An on-chip spiral of that value would be far larger than the rest of
@@ -49,15 +48,35 @@ Calibration
 
 At power-up the bench injects a -30 dBm tone at 403.5 MHz. While rst_n is low
 the bank holds code 8 and the fast-settle switch shorts the PMOS gate's bias
-resistor. After rst_n rises the state machine waits 8 clock cycles for the
-bias, then steps the bank through codes 0 to 15 at 3 cycles a code. In each
-code the envelope detector settles for 2 cycles and the two comparators decide
-in the third: "better" when det is above hold by the threshold (3 mV), and
-"worse" when hold is above det by the threshold. A better code is tracked into
-the hold capacitor. first is the last code that raised hold and last is the
-last code that was not worse. The midpoint of first and last is applied, the
-calibration blocks power down and done rises, 2.9 us after the supply reaches
-90 percent.
+resistor. After rst_n rises the state machine powers the calibration blocks
+up, applies code 0 and waits 16 clock cycles. fast falls after four of them,
+and the hold capacitor tracks det during the last four. The machine then
+steps the bank through codes 0 to 15 at 3 cycles a code. In each code det
+settles for 2 cycles and the two comparators decide in the third: "better"
+when det is above hold by the threshold (3 mV), and "worse" when hold is above
+det by the threshold. A better code is tracked into the hold capacitor, and
+code 0 always is. first is the last code that raised hold and last is the last
+code that was not worse. The midpoint of first and last is applied, the
+calibration blocks power down and done rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Clock cycles at 20 MHz
+     - Ends after the supply reaches 90 percent
+   * - rst_n released by the bench
+     -
+     - 0.1 us
+   * - bias wait with code 0 (fast high for the first 4 cycles, hold tracking for the last 4)
+     - 16
+     - 0.91 us
+   * - codes 0 to 15, 3 cycles each
+     - 48
+     - 3.31 us
+   * - midpoint applied, done
+     - 0
+     - 3.31 us
 
 Ports
 -----
@@ -96,148 +115,110 @@ Ports
      - supply
      - logic supply and the kit buffers, same range as vdd
 
-Performance
------------
-
-The figures are of the schematic, from one ``signoff run signoff/alrim.toml``
-made by ``.ci/run`` on a clean clone (commit 66a6c93), with the bench that
-made each one. The receive current is bounded at tt only, and is printed at
-every corner. No layout is drawn yet and the model is not built yet.
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Specification
+   * - Corner
+     - MOS
+     - Supply (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - tt
      - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - Source, bench
-   * - Gain at 403.5 MHz, calibrated code (dB)
-     - at least 18
-     - 20.67
-     - 20.04
-     - 20.88
-     - 21.07
-     - schematic, ``cal``
-   * - Gain at the reset code 8, uncalibrated (dB)
-     - no limit
-     - 20.67
-     - 20.02
-     - 20.77
-     - 21.00
-     - schematic, ``cal``
-   * - Worst S11 over 401 to 406 MHz, calibrated (dB)
-     - at most -10
-     - -19.3
-     - -13.1
-     - -13.4
-     - -19.8
-     - schematic, ``cal``
-   * - Worst S11, uncalibrated (dB)
-     - no limit
-     - -19.3
-     - -12.2
-     - -11.2
-     - -13.8
-     - schematic, ``cal``
-   * - Noise figure at 403.5 MHz, calibrated (dB)
-     - at most 3.5 (stretch 2.5)
-     - 2.47
-     - 2.94
-     - 2.08
-     - 2.15
-     - schematic, ``cal``
-   * - Code chosen (first, last)
-     - no limit
-     - 8 (2, 14)
-     - 5 (2, 8)
-     - 3 (2, 4)
-     - 12 (9, 15)
-     - schematic, ``cal``
-   * - Shortfall against the best swept code (dB)
-     - at most 0.5
-     - 0.00
-     - 0.18
-     - 0.18
-     - 0.00
-     - schematic, ``cal``
-   * - Shortfall, 8 mismatch samples at tt (dB)
-     - at most 0.5
-     - 0.00 to 0.07
-     - not run
-     - not run
-     - not run
-     - schematic, ``cal``
-   * - Detector slope from the forced sweep (mV/dB)
-     - at least 15 (plan)
-     - 24.0
-     - 21.4
-     - 23.6
-     - 23.1
-     - schematic, ``cal``
-   * - Tone gain less small-signal gain (dB)
-     - within 0.2 (plan)
-     - -0.04
-     - -0.10
-     - -0.10
-     - -0.02
-     - schematic, ``cal``
-   * - Whole circuit from power-up, tone gain (dB)
-     - at least 18
-     - 20.59
-     - 19.90
-     - 20.74
-     - 20.99
-     - schematic, ``system``
-   * - Code of the first and second calibration
-     - no limit
-     - 8, 8
-     - 5, 3
-     - 3, 2
-     - 12, 10
-     - schematic, ``system``
-   * - Calibration done after 90 percent supply (us)
-     - at most 4
-     - 2.91
-     - 2.91
-     - 2.91
-     - 2.91
-     - schematic, ``system``
-   * - Core bias settled within 2 percent (ns)
-     - at most 1000
-     - 790
-     - 550
-     - 610
-     - 750
-     - schematic, ``system``
-   * - Receive current from vdd (mA)
-     - at most 0.6 at tt
-     - 0.568
-     - 0.499
-     - 0.484
-     - 0.656
-     - schematic, ``system``
-   * - Least PMOS drain-source voltage in the inverter (V)
-     - no limit
-     - 0.64
-     - 0.52
-     - 0.45
-     - 0.77
-     - schematic, ``system``
-   * - Phase margin, worst of 16 codes (deg)
-     - at least 45
-     - 71.7
-     - 70.3
-     - 68.5
-     - 73.2
-     - schematic, ``stab``
-   * - IIP3 and model gain
-     - -15 dBm, 1 dB
-     - not built
-     - not run
-     - not run
-     - not run
-     - model, pending
+     - 1.2
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+   * - ss_cold
+     - ss
+     - 1.08
+     - -20
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32
+     - -20
+     - bcs
+   * - ss_hot_bcs
+     - ss
+     - 1.08
+     - 85
+     - bcs
 
+The source is 50 ohm at 290 K for the noise figure, the circuit is at the
+corner's temperature, and gain is the buffer output over half the source's
+open-circuit voltage.
+
+Layout
+------
+
+alrim_core (the inverter, its feedback resistor and the bank) is drawn by
+``layout/alrim_core.tcl``, a Magic script that places the kit's device
+generators from one table of sizes that matches the schematic. It measures
+about 36000 um2 and passes the kit's DRC, LVS in netgen and extraction in
+``signoff run signoff/alrim_core.toml``.
+
+.. image:: alrim_core_layout.png
+
+The bank's 15 units sit in a common-centroid array of two rows inside a ring
+of dummy units, with each bit's switch on its own bus beside the array. The
+dummies have both plates on the gate. The inverter's fingers are interleaved
+with all drains on one Metal2 strap. The feedback resistor is an rppd with
+'bar 0', the long rhigh resistors are straight segments in series, rf_in is a
+3 um Metal5 strap and the gate a Metal6 mesh over the units' top plates. The
+project's own rule script (``make rules``) measures LU.b and the wide-metal
+spacing on the core's GDS. The extraction adds 168 fF to the gate and 99 fF to
+rf_in.
+
+Performance
+-----------
+
+The rows are taken on the extracted core at the code that calibration chose
+at each corner, with the other cells as schematics. Extracted figures come
+from one ``signoff run signoff/alrim.toml`` (@@RUN@@), and schematic figures
+from ``make schematic`` (``signoff sim`` of cal, system and stab with
+``--schematic``) on the same sources. The receive current is bounded at tt
+only and is printed at every corner. The calibration's mismatch row on 8
+fixed-seed samples at tt reads a shortfall of @@MC@@ dB (at most 0.5 dB), on
+the extracted core. On a mismatch sample ``cal`` prints only the figures of
+its own transient. The plan's budgets are marked "plan"; the
+specification's rows have their limits.
+
+@@TABLE@@
+
+The IIP3 row and the model's gain against the transistors need the Verilog-A
+model, which is not built yet, and stand in ``signoff/pending``. A two-tone
+transient of the extracted core run by hand at ff_cold and code 8 (tones of
+-31 dBm at 401 and 402 MHz) gave an IIP3 of -11.1 dBm at 23.9 dB of gain.
+
+Stability
+---------
+
+The stab deck breaks the feedback loop between the core's output and the
+feedback resistor with a Tian probe, with the coil and source in place, and
+takes the worst phase margin of the 16 codes. It runs on the extracted core in
+both configurations. The worst margin is @@PM@@ degrees, at ss_cold, and
+79 to 84 degrees at the crossings.
+
+Crossings
+---------
+
+The shortest benches were run by hand outside CI (``make crossings``) at ff,
+85 C, 1.08 V with typical and with wcs passives, at ss, -20 C, 1.08 V with bcs
+passives, and at sf and fs at 27 C and 1.2 V. The design notes keep their
+figures.
+
+Open items
+----------
+
+``signoff/pending`` lists every row and part that is not met or not built yet,
+with its reason: the Verilog-A model and its rows, the logic bench, the reset
+test and the flow, the technique script, two planted faults, det's settling
+at the strobe within 0.1 mV, and the comparator's random offset.

@@ -125,14 +125,43 @@ about 4.5 percent (11 mV for the same fall). Acquisition in 20 ns then reads
 Comparator offset
 -----------------
 
-Eight mismatch samples of the comparator bench at tt put the trip points
-between 1.0 and 5.5 mV (three sigma about 3.3 mV against the 2 mV budget).
-Shifting single gates by 10 mV showed the latch's cross-coupled PMOS pair
-(2/0.2 um) as the largest part (about 1 mV sigma), then the NMOS pair
+Eight mismatch samples of the comparator bench at tt put the trip points of
+the first cut between 1.0 and 5.5 mV (three sigma about 3.3 mV against the
+2 mV budget). Shifting single gates by 10 mV showed the latch's cross-coupled
+PMOS pair (2/0.2 um) as the largest part (about 1 mV sigma), then the NMOS pair
 (0.6 mV) and the input pair (0.4 mV). A larger PMOS pair alone weakened the
-regeneration so that some samples never decided, so both pairs must be
-resized together. This is open; the calibration's own mismatch row still
-held with a shortfall of at most 0.08 dB on its 8 samples.
+regeneration so that some samples never decided, so the pairs were resized
+together.
+
+The latch's tail switch (0.5/1 um) now also limits the tail current, so the
+latch's input pair integrates near weak inversion before the cross pairs
+conduct. Referred to the input, the cross PMOS pair's weight fell from 0.2 to
+0.06 and the NMOS pair's from 0.05 to 0.02. Decisions take 6 to 15 ns instead
+of 1 to 2 ns, inside the 25 ns half clock. Two attempts were recorded, each on
+the same 8 seeds with ``signoff sim signoff/alrim.toml comparator --corner tt
+--samples 8``:
+
+* Latch input pair 24 um wide and preamplifier loads 20 percent longer (gain
+  4.5): three sigma 1.7 to 2.0 mV, but the settled kick onto a floating hold
+  rose to 0.03 to 0.04 mV (peak 0.36 to 0.58 mV), because the latch's reset
+  pulled the preamplifier outputs down by 0.23 V through the larger pair. The
+  longer loads also left the cascodes only 0.12 V at ss_hot.
+* Latch input pair 12/1 um, the first cut's loads, cross pairs 4/0.4 and
+  2/0.8 um and weak resets (0.3/4 um) of the latch's middle nodes: three
+  sigma 1.95 mV at 0.3 V common mode and 2.1 to 2.4 mV at 0.15 and 0.45 V,
+  settled kick 0.004 to 0.008 mV (peak 0.13 to 0.17 mV). This is the design
+  now.
+
+Offset and kickback pull against each other. A third attempt needs more than
+a resize, such as a latch reset that does not pull on the preamplifier
+outputs, so the item stays open with the second attempt's figures. At ss_hot,
+ss_cold and ss_hot_bcs the comparator bench reads a trip point of -8 mV at
+0.45 V common mode, from a "better" decision at the first strobe 280 ns after
+cal_en rises. The first cut's sizes make the same first decision in a
+shortened copy of the deck, so it points to the bench's first strobe coming
+before the bias has settled at that common mode, not to the latch. The
+calibration's own mismatch row held with a shortfall of at most 0.12 dB on
+its 8 samples.
 
 Run times
 ---------
@@ -148,13 +177,13 @@ machine the tt transient took about 3 min.
 Second calibration after a new reset
 ------------------------------------
 
-The power-up deck pulses rst_n again after done. At tt both runs chose code 8,
-but at ss_hot the codes were 5 and 3, at ss_cold 3 and 2, and at ff_cold 12
-and 10. The tone gain after the second run is within 0.12 dB of the first,
-but the second run does not repeat the first exactly, and its S11 is not
-measured. The cause is not found yet. Candidates are the hold and
-detector state left by the forced power-down at done, and the comparators'
-pull on the floating hold.
+The power-up deck pulses rst_n again after done. In the first cut both runs
+chose code 8 at tt, but 5 and 3 at ss_hot, 3 and 2 at ss_cold and 12 and 10 at
+ff_cold. The cause was the hold's acquisition (see the next notes): the first
+tracks left hold tens of millivolts short of det, so the sweep's decisions
+depended on the state that the first run left behind. With the hold pretracked
+and the stronger detector buffer, both calibrations of ``system`` choose the
+same code at all five corners.
 
 Crossings of the corners
 ------------------------
@@ -222,3 +251,131 @@ ties by a Minkowski sum took 40 to 70 s for each radius on the kit's I/O cells,
 and plain sizing plus a disk at each nearby tie corner gave the same area to
 within 9 square database units in 15 random trials, in 0.75 s. An early crash
 first exited with 1, the code of a violation, and now exits with 2.
+
+Noise figure at ss_hot_bcs
+--------------------------
+
+The first cut gave 3.53 dB at the best code at ss_hot_bcs (ss, 85 C, 1.08 V,
+bcs passives) against the 3.5 dB row. A sweep of all codes with the kit models
+in ngspice directly put 17.8 percent of the output noise power in the buffer
+(the follower, its sink and its 350 ohm gate-bias load), 14 percent in the
+inverter, 8.4 percent in the feedback resistor, 9.2 percent in the coil and
+about 4 percent in the bank's resistors and switches. The bcs rppd
+(234 ohm a square against 260) lowers both the load and the inverter's gain.
+
+The fix is more gain ahead of the buffer. The load went from 4/5 um to
+4/10 um of rppd (about 650 ohm) and the feedback resistor from 14 to 26 um
+(about 13.5 kohm), which keeps the match. The same sweep gave 3.04 dB at
+ss_hot_bcs on the schematic, and the inverter then carries the largest share
+(MP 10.7 percent, MN 6.8 percent) with the buffer at 9.2 percent.
+
+The gain at ff_cold rose from 21.1 to 24.1 dB. A two-tone transient of the
+extracted core with the buffer into 200 fF, run by hand at ff_cold and code 8
+with tones of -31 dBm each at 401 and 402 MHz, gave IM3 39.8 dB below the
+tones, so IIP3 is -11.1 dBm at 23.9 dB of gain (the first cut: about -6.5 dBm
+at 21 dB). The row is -15 dBm, so the 3 dB margin of the plan holds by 0.9 dB,
+and the gain should not rise further.
+
+Bank range and centring
+-----------------------
+
+Runs of all codes at ss_hot with only the capacitor corner moved to bcs moved
+the best code from 2 to 14, while moving only the resistor corner changed the
+gain and hardly the code. The MIM corner (plus or minus 10 percent on every
+cap_cmim, the shunt capacitor included) sets the range that the bank must
+cover. The units grew from 90 to 216 fF (12 um squares), the switches to 15 um
+a unit in 7.5 um fingers, and the pull-downs keep their 80 ns with the unit.
+Every capacitor now has its top plate on the gate, so that the bottom plates'
+parasitics load rf_in and the middle nodes instead.
+
+On the schematic, with no wire loads, the best codes at the five corners and
+the crossings spanned 5 to 12 with a 33 um fixed capacitor. The first
+extraction narrowed and lowered the span to codes 2 to 6: the gate carries
+168 fF and rf_in 99 fF of wiring, and the gate couples to the bits' middle
+nodes. Sweeps of the extracted netlist with the shunt and fixed capacitors
+resized by hand gave the final values. A 22 um shunt capacitor (0.73 pF, down
+from 1.2 pF) both centres the bank and improves the match, so that the best
+code's S11 is under -18 dB at every corner and crossing.
+
+Hold acquisition and the first codes
+------------------------------------
+
+In the first cut the hold started the sweep far from det, and det's 0.6 pF
+shared its charge with the 2.9 pF hold at every track. Two changes were made:
+
+* Code 0 goes on with cal_en at the start of the bias wait, the wait doubles
+  to 16 cycles, and hold tracks det for its last four cycles. Code 0 is
+  judged 1.0 us after the supply reaches 90 percent, and done rises at
+  3.31 us.
+* The detector's output buffer runs at 120 uA instead of 40 uA while cal_en
+  is high (its tail, pair and mirror three times as wide). Acquisition in
+  20 ns fell from 0.115 to 0.0125 mV at tt in the ``detector`` bench, and
+  hold ends every track within 0.06 mV of det at every corner.
+
+det at the strobe still differs from det of the same code at the end of its
+forced step. Three recorded attempts at ss_hot, the worst corner for it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Code 0 (mV)
+     - Code 4 (mV)
+     - Code 8 (mV)
+   * - Pretrack and the longer wait
+     - +0.73
+     - -0.53
+     - -2.68
+   * - Bit 3's gate resistor 100 kohm, forced code 0 held 300 ns
+     - +0.69
+     - -0.52
+     - -0.80
+   * - fast falling after four cycles of the wait instead of eight
+     - +0.53
+     - -0.45
+     - -0.66
+
+The first row is from the full run after the layout was drawn, the others
+from ``signoff sim signoff/alrim.toml cal --corner ss_hot``. The third run also
+had the detector's smaller input coupling (next note), and the comparator was
+being resized while the three runs were made, so they differ in it too. The
+third attempt was taken back: in the full run that followed, the start-up row
+failed at ss_hot (2130 ns) and ss_cold (1530 ns) against 1000 ns. The
+likely cause is the PMOS gate's coupling capacitor still charging when fast
+fell at the slow corners; the waveform was not examined further, and the
+design keeps fast high for eight cycles. Bit 3's switch
+(120 um) turned on through 250 kohm at the wcs sheet resistance, a time
+constant of about 75 ns. A transient of the extracted core's 7 to 8 step at
+ss_hot gave a gain error of -0.032 dB 100 ns after the step with 200 kohm and
+-0.003 dB with 100 kohm, for 0.03 dB more noise figure at ss_hot_bcs. A
+70 kohm resistor cost 0.06 dB and 50 kohm on bit 3 with 100 kohm on bit 2
+0.12 dB, so bit 2 keeps its 200 kohm. The remaining error at code 0 decays
+over about a microsecond across the first codes, which points to the
+calibration blocks' own settling after cal_en rises. Its effect on the choice
+is small (0.7 mV is about 0.03 dB at the detector's slope), and the item stays
+open with these figures.
+
+Detector slope at the new gain
+------------------------------
+
+With 3 dB more gain, rf_out carries 124 to 160 mV at the calibration tone, and
+the detector neared the top of det (about 400 mV, set by 10 uA in 40 kohm).
+The fitted slope of the forced sweep fell to 12.5 mV/dB at ss_cold. A scratch
+run of the detector alone over 63 to 200 mV showed the slope above 15 mV/dB
+only between about 80 and 140 mV at the corners. The input coupling C1 and its
+replica C4 went from 5.2 to 3.9 um, which divides rf_out by about 0.7 into
+the detector's gate and moves every corner into that range. The detector
+bench's fixed 79 mV point is no longer the operating point, and its slope
+there (11.8 to 18.1 mV/dB at the crossings) is not the figure that counts.
+
+A circuit fault that stab cannot show
+-------------------------------------
+
+The circuit fault was first aimed at the stab deck, the shortest bench with a
+row. Slips tried there all raised the phase margin: the buffer's load at ten
+times its length (98 degrees at ff_cold), the buffer's coupling capacitor at a
+tenth of its side (98 degrees) and the bias replica at ten times its width
+(93 degrees). The loop keeps its margin because the inverter's output pole
+dominates. The planted fault is the replica's dropped decimal point, which
+raises the receive current to about 2.9 mA at tt, and it is aimed at the
+receive-current row of ``system``, which runs at tt alone.

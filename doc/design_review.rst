@@ -63,40 +63,132 @@ written, and the item stands in ``signoff/pending``.
      - medium
      - A buffer that does not cut off at the peak it carries.
      - Run now: ``cal`` prints tone gain against AC gain at the chosen code;
-       ``system`` prints the inverter PMOS's least drain-source voltage.
-       The follower's least current: not yet.
+       ``system`` prints the inverter PMOS's least drain-source voltage and
+       the follower's least drain current.
    * - DR6
      - A 12 pF coupling capacitor and 27 kohm of bias resistor settle a
        0.1 V start error to 2% in 1.6 us, against 1 us.
      - medium
      - A switch across the bias resistor while fast is high.
-     - Run now: ``startup_ns`` of ``system`` at every corner. The crossings:
-       not yet.
+     - Run now: ``startup_ns`` of ``system`` at every corner. The crossings
+       were not run with ``system``.
    * - DR7
      - An off bank bit floats to about 0.45 V and kicks the gate by 40 mV
        when it first turns on, so det(8) is stored with the spike.
      - medium
      - A high-value pull-down on each bit's middle node, time constant under
        100 ns.
-     - Built (80 ns). The gate step within 20 ns of each bank edge and det at
-       the strobe against det 150 ns later: not yet printed.
+     - Built (80 ns). Run now: ``cal`` prints the largest gate step within
+       20 ns of each bank edge (``gate_step_mv``) and det at each strobe
+       against det of the same code held to the end of its forced step
+       (``strobe_det_error_mv``).
    * - DR8
      - After a new reset, hold still keeps the best det, no code is stored and
        done rises with the reset code.
      - medium
      - Code 0 is always tracked and stored.
      - Run now: ``system`` pulses rst_n again after done and prints both
-       codes. They agree at tt and differ by one or two codes at the other
-       corners (see the design notes); the second calibration still completes,
-       and its tone gain is within 0.12 dB of the first. The logic-bench
-       sequence: not yet (the
-       Icarus self-test of ``alrim_cal`` has it).
+       codes, which agree at every corner. The logic-bench sequence: not yet
+       (the Icarus self-test of ``alrim_cal`` has it).
    * - DR9
      - A 20 kohm pull-down at rf_in and 358 K at ss_hot give a noise figure
        of 3.6 to 3.9 dB.
      - medium
      - At least 200 kohm from rf_in to vss, the inverter sized for its gm at
        85 C, noise figure budgeted at ss_hot.
-     - Run now: ``cal`` at ss_hot on the schematic, whose small-signal log
-       at the chosen code lists each element's noise contribution
-       (``onoise_`` lines). The extracted core: not yet.
+     - Run now: ``cal`` at every corner on the extracted core, whose
+       small-signal logs list each element's noise contribution
+       (``onoise_`` lines).
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and run outside CI at corners
+and crossings that its lock did not hold. The most serious finding was a fifth
+corner, ss_hot_bcs (ss, 85 C, 1.08 V, bcs passives), which is now locked. The
+table keeps each finding with its fix and the run that covers it. The figures
+come from the ``signoff run signoff/alrim.toml`` named in the datasheet, on the
+extracted core, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - At ss_hot_bcs the noise figure was 3.57 dB at the chosen code against
+       3.5 dB, with gain of 18.57 dB and a detector slope of 13.4 mV/dB, under
+       the plan's 19.5 dB and 15 mV/dB.
+     - high
+     - The buffer's load rose from 350 to about 650 ohm and the feedback
+       resistor from 7.5 to 13.5 kohm, so the inverter gives about 3 dB more
+       ahead of the buffer. The detector's input coupling was cut to 23 fF to
+       keep det below its top at the new gain. The IIP3 trade is in the
+       design notes.
+     - Run now: ``cal`` prints gain, noise figure, the detector slope and
+       each element's noise (``ac`` logs) at every corner.
+   * - R2
+     - The best code of the forced sweep lay at an end of the bank at four
+       corners and crossings.
+     - high
+     - Units of 216 fF with 15 um of switch a unit, the fixed capacitor
+       1.63 pF and the shunt capacitor 0.73 pF, centred on the extracted core.
+       Every capacitor has its top plate on the gate.
+     - Run now: ``cal`` prints ``best_swept_code``, ``best_ac_code`` and the
+       worst in-band S11 of every code. The crossings: run by hand (design
+       notes).
+   * - R3
+     - Hold ended 32.6, 4.4 and 0.4 mV short of det at the first three tracks,
+       and at ff, 85 C, 1.08 V with wcs passives code 0 was judged 48 mV low.
+     - high
+     - Hold tracks det for the last four cycles of a longer bias wait, with
+       code 0 already applied, and the detector's output buffer runs at
+       three times the current.
+     - Run now: ``cal`` prints ``track_hold_error_mv`` (hold less det at the
+       end of every track, the pretrack included) and
+       ``strobe_det_error_mv``.
+   * - R4
+     - Code 0 was judged 0.675 us after the supply reached 90 percent, with
+       det 2.9 mV low and rising.
+     - medium
+     - Code 0 goes on with cal_en, fast falls after four cycles and code 0 is
+       judged at 1.1 us. Bit 3's gate resistor is 100 kohm, so its switch is
+       on within the 100 ns before the strobe. det is still up to 0.7 mV off
+       its settled value at the bank's largest step and at code 0 after three
+       recorded attempts, so the item stays open.
+     - Run now: ``strobe_det_error_mv`` and ``gate_step_mv`` of ``cal``.
+       Open in ``signoff/pending``.
+   * - R5
+     - After a second reset the code moved by one or two codes at three
+       corners.
+     - medium
+     - The fixes of R3 and R4. Both calibrations of ``system`` now choose the
+       same code at every corner.
+     - Run now: ``code_first`` and ``code_second`` of ``system``.
+   * - R6
+     - The comparator's random offset was 3.3 mV at three sigma against 2 mV.
+     - medium
+     - The latch's pairs were resized together, with a current-limiting tail
+       and weak resets. Two recorded attempts reach 1.95 to 2.37 mV, so the
+       item stays open.
+     - Run by hand: ``comparator`` on 8 mismatch samples (its design page).
+       Open in ``signoff/pending``.
+   * - R7
+     - The follower's least current (DR5) and the DR7 figures were not
+       printed, and a comment gave a stale replica ratio.
+     - low
+     - ``system`` prints ``follower_min_ua``, and ``cal`` prints
+       ``gate_step_mv`` and det at each strobe against det of the same code
+       held to the end of its forced step. The comment now says 26.
+     - Run now.
+   * - R8
+     - On mismatch samples the small-signal decks were other netlists with
+       other mismatch draws.
+     - medium
+     - On a mismatch sample ``cal`` prints only the figures of its own
+       transient and runs no small-signal deck.
+     - Run now: the mismatch row of ``cal``.

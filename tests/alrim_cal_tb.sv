@@ -58,7 +58,7 @@ module alrim_cal_tb;
             fail($sformatf("track is %b after a rising edge", track));
         if (cal_en !== (n < 65))
             fail($sformatf("cal_en is %b", cal_en));
-        if (fast !== (n < 5))
+        if (fast !== (n < 9))
             fail($sformatf("fast is %b", fast));
         if (done !== (n >= 65))
             fail($sformatf("done is %b", done));

@@ -46,16 +46,14 @@ module alrim_cal (
             case (state)
                 // bias wait
                 // Code 0 goes on with cal_en, so the bank's largest step and the core
-                // bias settle during the wait. fast falls after four cycles, so that
-                // the pmos gate's coupling settles for about ten time constants before
-                // code 0 is judged, and hold tracks det for the last four cycles, so
-                // that code 0 is judged from a hold that already sits on it.
+                // bias settle during the wait, and hold tracks det for the last four
+                // cycles, so that code 0 is judged from a hold that already sits on it.
                 WAIT: begin
                     cal_en <= 1'b1;
                     b      <= 4'd0;
                     if (cal_en)
                         count <= count + 4'd1;
-                    if (count == 4'd3)
+                    if (count == 4'd7)
                         fast <= 1'b0;
                     if (count == 4'd11)
                         pretrack <= 1'b1;
