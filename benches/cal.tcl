@@ -55,11 +55,11 @@ proc simulate {name deck} {
 set header "* calibration bench\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"
 
 # times from the sweep logic: rst_n released at 190 ns, so edge 1 is the clock edge at 200 ns; code 0 is
-# on from edge 1 and pretrack ends at 1.0 us; calibration code k is on from 1.0 us + 150 ns k (code 0 from
-# 1.0 us) and its strobe rises 100 ns later; the chosen code shows from edge 65, first from edge 67, last
-# from edge 69; forced code 0 holds from 3.7 us for 300 ns and forced code k from 3.85 us + 150 ns k for
-# 150 ns, so the last 150 ns of every forced code start at 3.85 us + 150 ns k; its gain is read over
-# 15 periods of the tone from 60 ns into them, and its det over their last 10 ns
+# on from edge 1 and pretrack ends at 1.0 us; calibration code k (1 to 15) is on from 1.0 us + 150 ns k,
+# and the strobe of code k rises at 1.1 us + 150 ns k; the chosen code shows from edge 65, first from
+# edge 67, last from edge 69; forced code 0 holds from 3.7 us for 300 ns and forced code k from
+# 3.85 us + 150 ns k for 150 ns, so the last 150 ns of every forced code start at 3.85 us + 150 ns k;
+# its gain is read over 15 periods of the tone from 60 ns into them, and its det over their last 10 ns
 set period [expr {1 / 403.5e6}]
 set windows {}
 set late {}
@@ -123,7 +123,7 @@ set shortfall [measure::shortfall $gains $chosen]
 set slope [measure::slope $gains $dets]
 set tone_gain [gain_between 6.3e-6 [expr {6.3e-6 + 60 * $period}]]
 
-# det at each strobe against det of the same code held for 150 ns, and hold against det at the end of each track
+# det at each strobe against det at the end of the same forced code, and hold against det at the end of each track
 set strobe_errors {}
 for {set code 0} {$code < 16} {incr code} {
     lappend strobe_errors [expr {1e3 * [measure::figure $transient strobe_det$code] - [lindex $dets $code]}]
