@@ -44,15 +44,37 @@ if {[catch {exec $python scripts/layout_rules.py build/layout/alrim_core.gds 2>@
     incr passed
 }
 
-# signoff, each configuration whole
+# signoff, each configuration whole, side by side
+proc collect {channel} {
+    append ::output($channel) [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        set ::status($channel) [catch {close $channel}]
+        incr ::running -1
+    }
+}
+
+set running 0
+set channels {}
 foreach config [lsort [glob -directory signoff *.toml]] {
     if {[string match *.limits.toml $config]} {
         continue
     }
-    set status [catch {exec signoff run $config -j 8 2>@1} log]
-    puts $log
-    set verdict [lindex [split [string trim $log] \n] end]
-    if {$status || ![regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]} {
+    set channel [open "|signoff run $config -j 8 2>@1" r]
+    fconfigure $channel -blocking 0
+    set output($channel) ""
+    fileevent $channel readable [list collect $channel]
+    lappend channels $config $channel
+    incr running
+}
+while {$running > 0} {
+    vwait running
+}
+
+foreach {config channel} $channels {
+    puts $output($channel)
+    set verdict [lindex [split [string trim $output($channel)] \n] end]
+    if {$status($channel) || ![regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]} {
         puts "test: [file tail $config] ended with '$verdict'"
         incr failed
     } else {
