@@ -44,12 +44,15 @@ let follower_min_ua = follower_min*1e6
 print follower_min_ua
 
 * core bias settled: pmos gate within 1 mV of its final value, 2 percent of the core current at gm/id 20
+* The search stops at the first step of the sweep (1.15 us), because each bank edge after it couples into
+* the pmos gate through its coupling capacitor as signal, not as a bias error. A bias still unsettled
+* there reads 1010 ns or more, over the row.
 meas tran gp_final avg v(xdut.xlna.xcore.gp) from=3.5u to=3.65u
 meas tran vbp_final avg v(xdut.xlna.vbp) from=3.5u to=3.65u
 let gate_error = v(xdut.xlna.xcore.gp) - v(xdut.xlna.vbp) - gp_final + vbp_final
 let settled_at = 90n
 let window = 90n
-while window < 3.0u
+while window < 1.14u
   let window_end = window + 9.913n
   meas tran error_avg avg gate_error from=$&window to=$&window_end
   if abs(error_avg) gt 1m
