@@ -189,25 +189,39 @@ Crossings of the corners
 ------------------------
 
 The shortest bench of each analog block was run once by hand, outside CI, with
-a scratch configuration at three crossings that the specification's ranges
-allow: ss transistors with bcs passives at 1.08 V and -20 C, ff with wcs
-passives at 1.08 V and 85 C, and ff with typical passives at 1.08 V and 85 C.
-The logic and the power-up and calibration benches were not run there.
+``make crossings`` (the configuration ``benches/crossings.toml``) on the
+extracted core at five crossings that the specification's ranges allow: ff at
+85 C and 1.08 V with typical passives (ff_hot_low) and with wcs passives
+(ff_hot_low_wcs), ss at -20 C and 1.08 V with bcs passives (ss_cold_bcs), and
+sf and fs at 27 C and 1.2 V. The power-up deck ``system`` was not run there.
 
-* ``ac`` (codes 0, 3, 6, 9, 12 and 15): the bank covers every crossing, but
-  the best match lies at the ends of its range, code 15 at ss with bcs
-  (S11 -18.9 dB, gain 19.6 dB) and code 0 at ff with wcs (S11 -14.0 dB, gain
-  20.5 dB). At ff, 85 C and 1.08 V the noise figure is 3.0 dB at the best code
-  (3.5 dB row).
-* ``stab``: the worst phase margin of the 16 codes is 69 to 73 degrees.
-* ``detector``: the slope at 79 mV is 14.1 mV/dB at ff, 85 C and 1.08 V, under
-  the 15 mV/dB budget, and the hold's acquisition error after 20 ns is 0.18
-  and 0.28 mV at the two hot crossings against 0.1 mV. Ripple, settling and
-  levels hold.
-* ``comparator``: the trip points lie at 2.5 to 4 mV and decisions take at
-  most 2.1 ns. At the hot crossings a strobe edge moves the floating hold by
-  up to 2.2 mV while the latch regenerates and leaves 0.06 to 0.09 mV once it
-  has settled.
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (dB)
+     - S11 (dB)
+     - Noise figure (dB)
+     - Code (first, last)
+     - Best swept code (small signal)
+     - Shortfall (dB)
+     - Detector slope (mV/dB)
+@@XROWS@@
+
+* ``cal``: every row of the specification holds at the crossings, and the
+  best code lies within codes 5 to 10. Hold ends every track within
+  0.03 mV of det, and det at the strobe is within @@XDET@@ mV of its settled
+  value (the open item of the notes above).
+* ``stab``: the worst phase margin of the 16 codes is 79 to 84 degrees.
+* ``detector``: the hold's acquisition error after 20 ns is 0.009 to
+  0.025 mV, ripple at most 0.055 mV and settling 63 to 71 ns. Its slope at
+  the bench's fixed 79 mV point is 11.8 to 18.1 mV/dB, which is not the
+  operating point any longer (see the detector note).
+* ``comparator``: decisions take at most 12.2 ns. At ff_hot_low, ff_hot_low_wcs
+  and sf_typ the bench reads the first-strobe trip point of -8 mV at 0.45 V
+  that the comparator note describes, and otherwise 2.5 to 4.5 mV. At the two
+  ff crossings the settled kick onto a floating hold reaches 0.07 and 0.12 mV,
+  against 0.01 mV or less at the other corners.
 
 Drawing the core in Magic
 -------------------------
@@ -379,3 +393,21 @@ tenth of its side (98 degrees) and the bias replica at ten times its width
 dominates. The planted fault is the replica's dropped decimal point, which
 raises the receive current to about 2.9 mA at tt, and it is aimed at the
 receive-current row of ``system``, which runs at tt alone.
+
+Start-up read during the sweep
+------------------------------
+
+After bit 3's gate resistor was lowered, the start-up row read 1530 and
+2130 ns at ss_cold and ss_hot against 1000 ns, with fast high for four cycles
+and again with eight. The deck searched for the last 10 ns window before 3 us
+in which the PMOS gate's error exceeded 1 mV, and that window now fell on a
+bank edge of the sweep (code 4 at 1.6 us, code 8 at 2.2 us). A rerun of the
+power-up deck at ss_cold on the schematic, with the gate error averaged over
+exactly four periods of the tone, showed the bias within 1 mV about 110 ns
+after the supply reached 90 percent, 0.4 mV or less through the bias wait,
+and single blips of 0.33 and 0.72 mV in the 10 ns after the edges of codes 4
+and 8, where the bank steps the gate and the coupling capacitor carries the
+step to the PMOS gate. The PMOS gate also carries the tone, 39 mV peak to
+peak. The search now stops at the sweep's first code step (1.15 us), so a
+bias that has not settled by then still reads over the row, and bank edges
+no longer count as start-up.

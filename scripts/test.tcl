@@ -46,10 +46,10 @@ if {[catch {exec $python scripts/layout_rules.py build/layout/alrim_core.gds 2>@
 
 # signoff, each configuration whole, side by side
 proc collect {channel} {
-    append ::output($channel) [read $channel]
+    append ::run_output($channel) [read $channel]
     if {[eof $channel]} {
         fconfigure $channel -blocking 1
-        set ::status($channel) [catch {close $channel}]
+        set ::run_status($channel) [catch {close $channel}]
         incr ::running -1
     }
 }
@@ -62,7 +62,7 @@ foreach config [lsort [glob -directory signoff *.toml]] {
     }
     set channel [open "|signoff run $config -j 8 2>@1" r]
     fconfigure $channel -blocking 0
-    set output($channel) ""
+    set run_output($channel) ""
     fileevent $channel readable [list collect $channel]
     lappend channels $config $channel
     incr running
@@ -72,9 +72,9 @@ while {$running > 0} {
 }
 
 foreach {config channel} $channels {
-    puts $output($channel)
-    set verdict [lindex [split [string trim $output($channel)] \n] end]
-    if {$status($channel) || ![regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]} {
+    puts $run_output($channel)
+    set verdict [lindex [split [string trim $run_output($channel)] \n] end]
+    if {$run_status($channel) || ![regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]} {
         puts "test: [file tail $config] ended with '$verdict'"
         incr failed
     } else {
