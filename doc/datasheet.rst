@@ -174,7 +174,7 @@ with all drains on one Metal2 strap. The feedback resistor is an rppd with
 'bar 0', the long rhigh resistors are straight segments in series, rf_in is a
 3 um Metal5 strap and the gate a Metal6 mesh over the units' top plates. The
 project's own rule script (``make rules``) measures LU.b and the wide-metal
-spacing on the core's GDS. The extraction adds 168 fF to the gate and 99 fF to
+spacing on the core's GDS. The extraction adds 167 fF to the gate and 99 fF to
 rf_in.
 
 Performance
@@ -190,6 +190,13 @@ fixed-seed samples at tt reads a shortfall of @@MC@@ dB (at most 0.5 dB), on
 the extracted core. On a mismatch sample ``cal`` prints only the figures of
 its own transient. The plan's budgets are marked "plan"; the
 specification's rows have their limits.
+
+The bank is centred for the extracted core. The schematic carries no wire
+loads, so without the core's wiring its best code sits near the top of the
+bank, and at ss_hot_bcs even code 15 is short of the match: S11 reads -9.1 dB
+and the noise figure 3.52 dB there on the schematic, against -26.5 dB and
+3.14 dB on the extracted core. The schematic figures are shown for
+comparison only.
 
 @@TABLE@@
 

@@ -206,11 +206,50 @@ sf and fs at 27 C and 1.2 V. The power-up deck ``system`` was not run there.
      - Best swept code (small signal)
      - Shortfall (dB)
      - Detector slope (mV/dB)
-@@XROWS@@
+   * - ff_hot_low
+     - 22.76
+     - -23.4
+     - 2.80
+     - 8 (5, 12)
+     - 8 (8)
+     - 0.000
+     - 20.2
+   * - ff_hot_low_wcs
+     - 23.10
+     - -20.7
+     - 2.73
+     - 5 (5, 6)
+     - 5 (5)
+     - 0.000
+     - 24.8
+   * - ss_cold_bcs
+     - 22.78
+     - -20.1
+     - 2.21
+     - 11 (9, 14)
+     - 10 (10)
+     - 0.045
+     - 19.6
+   * - sf_typ
+     - 23.61
+     - -21.0
+     - 2.31
+     - 7 (6, 9)
+     - 6 (8)
+     - 0.047
+     - 23.5
+   * - fs_typ
+     - 23.44
+     - -23.0
+     - 2.34
+     - 7 (6, 9)
+     - 6 (8)
+     - 0.030
+     - 23.9
 
-* ``cal``: every row of the specification holds at the crossings, and the
+* ``cal``: every row that cal covers holds at the crossings, and the
   best code lies within codes 5 to 10. Hold ends every track within
-  0.03 mV of det, and det at the strobe is within @@XDET@@ mV of its settled
+  0.03 mV of det, and det at the strobe is within 0.62 mV of its settled
   value (the open item of the notes above).
 * ``stab``: the worst phase margin of the 16 codes is 79 to 84 degrees.
 * ``detector``: the hold's acquisition error after 20 ns is 0.009 to

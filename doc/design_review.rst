@@ -192,3 +192,54 @@ extracted core, unless the row says otherwise.
      - On a mismatch sample ``cal`` prints only the figures of its own
        transient and runs no small-signal deck.
      - Run now: the mismatch row of ``cal``.
+
+Review of the revised plan
+--------------------------
+
+The revised plan (fifth corner, gain window, noise budgets, hold acquisition
+from any start, bank within codes 1 to 14) was read by one reviewer with no
+part in it. Its findings and their covering runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - RP1
+     - Every bank bit that is on loads rf_in with its pull-down, 43.5 kohm at
+       code 11 at ss_hot_bcs, 4.2 percent of the output noise power.
+     - high
+     - The pull-downs keep their 80 ns with the larger units and stay
+       connected; the noise budget was met with them (3.14 dB at
+       ss_hot_bcs on the extracted core). Faster pull-downs were weighed
+       for settling and not taken: a scratch sweep with the pull-downs at
+       half their length added 0.3 dB of noise figure at ss_hot_bcs.
+     - Run now: the per-element noise in ``cal``'s small-signal logs at
+       every corner.
+   * - RP2
+     - Codes were judged before the core's bias had settled.
+     - medium
+     - As R4.
+     - Run now: ``strobe_det_error_mv`` and ``gate_step_mv`` of ``cal``.
+   * - RP3
+     - Five corners may push CI past 30 minutes.
+     - high
+     - The two configurations run side by side in ``make test``, mismatch
+       samples of ``cal`` run no small-signal decks, and the circuit fault is
+       aimed at a row that runs at tt alone.
+     - The CI time recorded in the design notes.
+   * - RP4
+     - A fault planted in alrim_core's schematic reaches no bench once the
+       core is drawn.
+     - medium
+     - The circuit fault is planted in alrim_bias, which stays a schematic.
+     - Run now: the faults check of ``signoff run signoff/alrim.toml``.
+   * - RP5
+     - ss_hot_bcs missed the plan's gain floor and detector slope.
+     - medium
+     - As R1.
+     - Run now: ``cal`` prints gain and slope at every corner.
