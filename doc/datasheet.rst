@@ -13,17 +13,22 @@ Signal path
 The input is a series RLC match: the off-chip coil, an on-chip capacitor bank,
 and the input of a current-reuse inverter with a 0.73 pF shunt capacitor. The
 match raises the voltage at the inverter's gates above half the source's
-open-circuit voltage by its loaded Q.
+open-circuit voltage by its loaded Q, 11.3 dB at tt and code 8 in an AC run
+of the extracted core made by hand.
 
 The inverter is an NMOS of 140/0.13 um and a PMOS of 200/0.13 um, both in weak
-inversion, sharing 380 uA. The PMOS gate is AC coupled through 2.5 pF and
+inversion, sharing about 370 uA, the receive current of 0.56 mA at tt less
+the buffer's and the bias block's. The PMOS gate is AC coupled through 2.5 pF and
 biased from the replica voltage vbp through 27 kohm, which a switch shorts
 while fast is high. An rppd feedback resistor of about 13.5 kohm from the
 output to the NMOS gate sets the input resistance and holds the NMOS at the
 current that the PMOS mirrors. The inverter's load is the buffer's gate-bias
 resistor of about 650 ohm behind an 8 pF coupling capacitor, so the inverter
-gives about 17 dB. The buffer is an NMOS source follower of 60/0.13 um on a
-140 uA sink.
+gives 13.8 dB from gate to output in the same run, and the buffer about
+-1.6 dB. The buffer is an NMOS source follower of 60/0.13 um on a sink
+of 14 times the bias diode, which carries about 170 uA at tt (an operating-point
+run made by hand). Its least drain current while the tone is
+on is 78 to 87 uA in ``system``, so it never cuts off.
 
 Why the bank is on chip and the coil off chip
 ---------------------------------------------
@@ -182,11 +187,13 @@ Performance
 
 The rows are taken on the extracted core at the code that calibration chose
 at each corner, with the other cells as schematics. Extracted figures come
-from one ``signoff run signoff/alrim.toml`` (@@RUN@@), and schematic figures
-from ``make schematic`` (``signoff sim`` of cal, system and stab with
-``--schematic``) on the same sources. The receive current is bounded at tt
+from one ``signoff run signoff/alrim.toml`` made by ``.ci/run`` on a clean clone at commit 301d83f, and schematic figures
+from the runs of ``make schematic`` (``signoff sim`` with ``--schematic``):
+cal and stab at commit 94d3858 and system at commit f3631e2, whose circuits
+and benches are those of 301d83f but for the start-up search of ``system``
+in 94d3858. The receive current is bounded at tt
 only and is printed at every corner. The calibration's mismatch row on 8
-fixed-seed samples at tt reads a shortfall of @@MC@@ dB (at most 0.5 dB), on
+fixed-seed samples at tt reads a shortfall of 0 to 0.048 dB (at most 0.5 dB), on
 the extracted core. On a mismatch sample ``cal`` prints only the figures of
 its own transient. The plan's budgets are marked "plan"; the
 specification's rows have their limits.
@@ -198,7 +205,353 @@ and the noise figure 3.52 dB there on the schematic, against -26.5 dB and
 3.14 dB on the extracted core. The schematic figures are shown for
 comparison only.
 
-@@TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Specification
+     - Source, bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+   * - Gain at 403.5 MHz, calibrated code (dB)
+     - at least 18
+     - extracted, ``cal``
+     - 23.48
+     - 22.91
+     - 23.73
+     - 24.03
+     - 21.92
+   * - Gain at 403.5 MHz, calibrated code (dB)
+     - at least 18
+     - schematic, ``cal``
+     - 24.49
+     - 24.03
+     - 24.81
+     - 24.78
+     - 22.41
+   * - Gain at the reset code 8, uncalibrated (dB)
+     - no limit
+     - extracted, ``cal``
+     - 23.52
+     - 22.83
+     - 23.57
+     - 24.07
+     - 21.83
+   * - Gain at the reset code 8, uncalibrated (dB)
+     - no limit
+     - schematic, ``cal``
+     - 24.01
+     - 23.76
+     - 24.68
+     - 24.16
+     - 21.44
+   * - Worst S11 over 401 to 406 MHz, calibrated (dB)
+     - at most -10
+     - extracted, ``cal``
+     - -22.2
+     - -19.9
+     - -22.0
+     - -21.3
+     - -26.5
+   * - Worst S11 over 401 to 406 MHz, calibrated (dB)
+     - at most -10
+     - schematic, ``cal``
+     - -20.1
+     - -20.7
+     - -24.3
+     - -14.0
+     - -9.1
+   * - Worst S11, uncalibrated (dB)
+     - no limit
+     - extracted, ``cal``
+     - -19.2
+     - -13.9
+     - -12.0
+     - -24.2
+     - -13.5
+   * - Worst S11, uncalibrated (dB)
+     - no limit
+     - schematic, ``cal``
+     - -8.9
+     - -11.1
+     - -13.8
+     - -7.4
+     - -5.1
+   * - Noise figure at 403.5 MHz, calibrated (dB)
+     - at most 3.5 (stretch 2.5)
+     - extracted, ``cal``
+     - 2.33
+     - 2.77
+     - 2.01
+     - 1.98
+     - 3.14
+   * - Noise figure at 403.5 MHz, calibrated (dB)
+     - at most 3.5 (stretch 2.5)
+     - schematic, ``cal``
+     - 2.44
+     - 2.86
+     - 2.02
+     - 2.18
+     - 3.52
+   * - Noise figure, uncalibrated (dB)
+     - no limit
+     - extracted, ``cal``
+     - 2.29
+     - 2.68
+     - 1.89
+     - 2.00
+     - 3.26
+   * - Noise figure, uncalibrated (dB)
+     - no limit
+     - schematic, ``cal``
+     - 2.68
+     - 3.07
+     - 2.18
+     - 2.36
+     - 3.89
+   * - Code chosen (first, last)
+     - no limit
+     - extracted, ``cal``
+     - 7 (6, 9)
+     - 6 (5, 7)
+     - 5 (3, 8)
+     - 9 (8, 10)
+     - 11 (8, 15)
+   * - Code chosen (first, last)
+     - no limit
+     - schematic, ``cal``
+     - 14 (13, 15)
+     - 12 (9, 15)
+     - 12 (9, 15)
+     - 13 (12, 15)
+     - 14 (13, 15)
+   * - Best code of the forced sweep (small signal)
+     - within 1 to 14 (plan)
+     - extracted, ``cal``
+     - 6 (8)
+     - 5 (6)
+     - 5 (5)
+     - 8 (8)
+     - 10 (12)
+   * - Best code of the forced sweep (small signal)
+     - within 1 to 14 (plan)
+     - schematic, ``cal``
+     - 14 (15)
+     - 13 (14)
+     - 11 (12)
+     - 15 (15)
+     - 15 (15)
+   * - Shortfall against the best swept code (dB)
+     - at most 0.5
+     - extracted, ``cal``
+     - 0.036
+     - 0.008
+     - 0.000
+     - 0.047
+     - 0.023
+   * - Shortfall against the best swept code (dB)
+     - at most 0.5
+     - schematic, ``cal``
+     - 0.000
+     - 0.006
+     - 0.009
+     - 0.050
+     - 0.083
+   * - Detector slope from the forced sweep (mV/dB)
+     - at least 15 (plan)
+     - extracted, ``cal``
+     - 23.8
+     - 24.9
+     - 17.0
+     - 20.8
+     - 16.3
+   * - Detector slope from the forced sweep (mV/dB)
+     - at least 15 (plan)
+     - schematic, ``cal``
+     - 22.6
+     - 24.5
+     - 15.1
+     - 19.6
+     - 16.0
+   * - Tone gain less small-signal gain (dB)
+     - within 0.2 (plan)
+     - extracted, ``cal``
+     - -0.09
+     - -0.12
+     - -0.11
+     - -0.09
+     - -0.10
+   * - Tone gain less small-signal gain (dB)
+     - within 0.2 (plan)
+     - schematic, ``cal``
+     - -0.08
+     - -0.11
+     - -0.12
+     - -0.05
+     - -0.04
+   * - Worst det at a strobe against det settled (mV)
+     - within 0.1 (plan)
+     - extracted, ``cal``
+     - 0.43
+     - -0.66
+     - -0.65
+     - 0.36
+     - 0.18
+   * - Worst det at a strobe against det settled (mV)
+     - within 0.1 (plan)
+     - schematic, ``cal``
+     - 0.24
+     - 0.41
+     - 0.33
+     - 0.22
+     - 0.14
+   * - Worst hold less det at the end of a track (mV)
+     - within 0.1 (plan)
+     - extracted, ``cal``
+     - -0.011
+     - -0.042
+     - -0.049
+     - -0.009
+     - -0.010
+   * - Worst hold less det at the end of a track (mV)
+     - within 0.1 (plan)
+     - schematic, ``cal``
+     - -0.011
+     - -0.043
+     - -0.058
+     - -0.008
+     - -0.008
+   * - Whole circuit from power-up, tone gain (dB)
+     - at least 18
+     - extracted, ``system``
+     - 23.41
+     - 22.82
+     - 23.64
+     - 23.96
+     - 21.85
+   * - Whole circuit from power-up, tone gain (dB)
+     - at least 18
+     - schematic, ``system``
+     - 24.42
+     - 23.94
+     - 24.71
+     - 24.74
+     - 22.38
+   * - Code of the first and second calibration
+     - no limit
+     - extracted, ``system``
+     - 7, 7
+     - 6, 6
+     - 5, 5
+     - 9, 9
+     - 11, 11
+   * - Code of the first and second calibration
+     - no limit
+     - schematic, ``system``
+     - 14, 14
+     - 12, 12
+     - 12, 12
+     - 13, 13
+     - 14, 14
+   * - Calibration done after 90 percent supply (us)
+     - at most 4
+     - extracted, ``system``
+     - 3.31
+     - 3.31
+     - 3.31
+     - 3.31
+     - 3.31
+   * - Calibration done after 90 percent supply (us)
+     - at most 4
+     - schematic, ``system``
+     - 3.31
+     - 3.31
+     - 3.31
+     - 3.31
+     - 3.31
+   * - Core bias settled within 2 percent (ns)
+     - at most 1000
+     - extracted, ``system``
+     - 90
+     - 170
+     - 150
+     - 50
+     - 130
+   * - Core bias settled within 2 percent (ns)
+     - at most 1000
+     - schematic, ``system``
+     - 90
+     - 150
+     - 150
+     - 50
+     - 130
+   * - Receive current from vdd (mA)
+     - at most 0.6 at tt
+     - extracted, ``system``
+     - 0.560
+     - 0.493
+     - 0.476
+     - 0.648
+     - 0.493
+   * - Receive current from vdd (mA)
+     - at most 0.6 at tt
+     - schematic, ``system``
+     - 0.561
+     - 0.494
+     - 0.476
+     - 0.649
+     - 0.493
+   * - Follower's least drain current (uA)
+     - above 0 (plan)
+     - extracted, ``system``
+     - 79
+     - 78
+     - 81
+     - 79
+     - 87
+   * - Follower's least drain current (uA)
+     - above 0 (plan)
+     - schematic, ``system``
+     - 68
+     - 66
+     - 69
+     - 71
+     - 83
+   * - Inverter PMOS's least drain-source voltage (V)
+     - no limit
+     - extracted, ``system``
+     - 0.59
+     - 0.47
+     - 0.40
+     - 0.71
+     - 0.49
+   * - Inverter PMOS's least drain-source voltage (V)
+     - no limit
+     - schematic, ``system``
+     - 0.57
+     - 0.45
+     - 0.38
+     - 0.70
+     - 0.48
+   * - Phase margin, worst of 16 codes (deg)
+     - at least 45
+     - extracted, ``stab``
+     - 82.3
+     - 81.6
+     - 79.4
+     - 83.2
+     - 81.1
+   * - Phase margin, worst of 16 codes (deg)
+     - at least 45
+     - schematic, ``stab``
+     - 82.1
+     - 81.3
+     - 79.3
+     - 83.0
+     - 80.9
 
 The IIP3 row and the model's gain against the transistors need the Verilog-A
 model, which is not built yet, and stand in ``signoff/pending``. A two-tone
@@ -211,7 +564,7 @@ Stability
 The stab deck breaks the feedback loop between the core's output and the
 feedback resistor with a Tian probe, with the coil and source in place, and
 takes the worst phase margin of the 16 codes. It runs on the extracted core in
-both configurations. The worst margin is @@PM@@ degrees, at ss_cold, and
+both configurations. The worst margin is 79.4 degrees, at ss_cold, and
 79 to 84 degrees at the crossings.
 
 Crossings

@@ -160,8 +160,8 @@ ss_cold and ss_hot_bcs the comparator bench reads a trip point of -8 mV at
 cal_en rises. The first cut's sizes make the same first decision in a
 shortened copy of the deck, so it points to the bench's first strobe coming
 before the bias has settled at that common mode, not to the latch. The
-calibration's own mismatch row held with a shortfall of at most 0.12 dB on
-its 8 samples.
+calibration's own mismatch row held with a shortfall of at most 0.048 dB on
+its 8 samples in the CI run at commit 301d83f.
 
 Run times
 ---------
@@ -170,9 +170,17 @@ In the ``.ci/run`` on a clean clone at commit ac35efd (8 cores, ``signoff
 run -j 8``, 16 long transients side by side), each calibration transient of
 5.2 us took 220 to 309 s on one core (ss_hot was the longest), and each
 power-up transient of 6.9 us took 272 to 381 s. The whole ``.ci/run`` took
-10 min 55 s. The 5-minute aim for one calibration transient was met at every
-corner but ss_hot, which took 309 s with all eight cores busy. Alone on the
-machine the tt transient took about 3 min.
+10 min 55 s. Alone on the machine the tt transient took about 3 min.
+
+With five corners, the extracted core, the longer sequence and the faults,
+the ``.ci/run`` on a clean clone at commit 301d83f took 22 min 45 s with an
+empty HOME. The two configurations ran side by side. The main configuration's
+rows took 1050 s and its circuit fault 294 s more (one power-up transient at
+tt in a copy of the project); the core's configuration took under a minute.
+Each calibration transient of 6.55 us took 273 to 331 s with every core busy,
+so 7 of the 13 missed the 5-minute aim, and each power-up transient of 7.3 us
+took 305 to 353 s. Mismatch samples of ``cal`` run no small-signal decks and
+finished in 273 to 331 s.
 
 Second calibration after a new reset
 ------------------------------------

@@ -17,7 +17,7 @@ T {8 pF, 50 ohm at 403.5 MHz against the load} 20 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -560 0 0 {name=RL w=4e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -590 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 -530 0 0 {name=l4 lab=gate}
-T {about 650 ohm, sets the inverter gain near 17 dB and biases the gate at vdd} 320 -620 0 0 0.2 0.2 {}
+T {about 650 ohm, sets the inverter gain near 14 dB and biases the gate at vdd} 320 -620 0 0 0.2 0.2 {}
 T {follower} 0 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MF l=0.13u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=vdd}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -190 0 0 {name=l9 lab=out}
 C {lab_pin.sym} -20 -160 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 20 -130 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -160 0 0 {name=l12 lab=vss}
-T {140 uA, 14 units; twice the peak load current of the tone} 40 -160 0 0 0.2 0.2 {}
+T {14 units of the 10 uA diode, about 170 uA at its vds, near twice the peak load current of the tone} 40 -160 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 20 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 -10 0 0 {name=l13 lab=gate}

@@ -36,12 +36,42 @@ The core (inverter, feedback resistor and bank) is drawn by a Magic script,
 ## Results
 
 Figures at the five corners, on the extracted core (the other cells as
-schematics) from one `signoff run signoff/alrim.toml` (@@RUN@@), and on the
-schematic from `make schematic` on the same sources. The datasheet
+schematics) from one `signoff run signoff/alrim.toml` made by `.ci/run` on a clean clone at commit 301d83f, and on the
+schematic from the runs of `make schematic` (cal and stab at commit 94d3858,
+system at f3631e2, the same circuits). The bank is centred for the extracted
+core, so the bare schematic, which has no wire loads, sits near the top of
+the bank and misses S11 and the noise figure at ss_hot_bcs. The datasheet
 (`doc/datasheet.rst`) has the full table and the calibration's internal
 figures. No figure comes from the model yet.
 
-@@MDTABLE@@
+| Figure | Specification | Source | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|
+| Gain at 403.5 MHz, calibrated code (dB) | at least 18 | extracted, `cal` | 23.48 | 22.91 | 23.73 | 24.03 | 21.92 |
+| Gain at 403.5 MHz, calibrated code (dB) | at least 18 | schematic, `cal` | 24.49 | 24.03 | 24.81 | 24.78 | 22.41 |
+| Gain at the reset code 8, uncalibrated (dB) |  | extracted, `cal` | 23.52 | 22.83 | 23.57 | 24.07 | 21.83 |
+| Gain at the reset code 8, uncalibrated (dB) |  | schematic, `cal` | 24.01 | 23.76 | 24.68 | 24.16 | 21.44 |
+| Worst S11 over 401 to 406 MHz, calibrated (dB) | at most -10 | extracted, `cal` | -22.2 | -19.9 | -22.0 | -21.3 | -26.5 |
+| Worst S11 over 401 to 406 MHz, calibrated (dB) | at most -10 | schematic, `cal` | -20.1 | -20.7 | -24.3 | -14.0 | -9.1 |
+| Worst S11, uncalibrated (dB) |  | extracted, `cal` | -19.2 | -13.9 | -12.0 | -24.2 | -13.5 |
+| Worst S11, uncalibrated (dB) |  | schematic, `cal` | -8.9 | -11.1 | -13.8 | -7.4 | -5.1 |
+| Noise figure at 403.5 MHz, calibrated (dB) | at most 3.5 (stretch 2.5) | extracted, `cal` | 2.33 | 2.77 | 2.01 | 1.98 | 3.14 |
+| Noise figure at 403.5 MHz, calibrated (dB) | at most 3.5 (stretch 2.5) | schematic, `cal` | 2.44 | 2.86 | 2.02 | 2.18 | 3.52 |
+| Noise figure, uncalibrated (dB) |  | extracted, `cal` | 2.29 | 2.68 | 1.89 | 2.00 | 3.26 |
+| Noise figure, uncalibrated (dB) |  | schematic, `cal` | 2.68 | 3.07 | 2.18 | 2.36 | 3.89 |
+| Code chosen (first, last) |  | extracted, `cal` | 7 (6, 9) | 6 (5, 7) | 5 (3, 8) | 9 (8, 10) | 11 (8, 15) |
+| Code chosen (first, last) |  | schematic, `cal` | 14 (13, 15) | 12 (9, 15) | 12 (9, 15) | 13 (12, 15) | 14 (13, 15) |
+| Shortfall against the best swept code (dB) | at most 0.5 | extracted, `cal` | 0.036 | 0.008 | 0.000 | 0.047 | 0.023 |
+| Shortfall against the best swept code (dB) | at most 0.5 | schematic, `cal` | 0.000 | 0.006 | 0.009 | 0.050 | 0.083 |
+| Whole circuit from power-up, tone gain (dB) | at least 18 | extracted, `system` | 23.41 | 22.82 | 23.64 | 23.96 | 21.85 |
+| Whole circuit from power-up, tone gain (dB) | at least 18 | schematic, `system` | 24.42 | 23.94 | 24.71 | 24.74 | 22.38 |
+| Calibration done after 90 percent supply (us) | at most 4 | extracted, `system` | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 |
+| Calibration done after 90 percent supply (us) | at most 4 | schematic, `system` | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 |
+| Core bias settled within 2 percent (ns) | at most 1000 | extracted, `system` | 90 | 170 | 150 | 50 | 130 |
+| Core bias settled within 2 percent (ns) | at most 1000 | schematic, `system` | 90 | 150 | 150 | 50 | 130 |
+| Receive current from vdd (mA) | at most 0.6 at tt | extracted, `system` | 0.560 | 0.493 | 0.476 | 0.648 | 0.493 |
+| Receive current from vdd (mA) | at most 0.6 at tt | schematic, `system` | 0.561 | 0.494 | 0.476 | 0.649 | 0.493 |
+| Phase margin, worst of 16 codes (deg) | at least 45 | extracted, `stab` | 82.3 | 81.6 | 79.4 | 83.2 | 81.1 |
+| Phase margin, worst of 16 codes (deg) | at least 45 | schematic, `stab` | 82.1 | 81.3 | 79.3 | 83.0 | 80.9 |
 
 The full list of rows, with the ones not met yet, is printed by every
 `signoff run` and kept in `signoff/pending`.
