@@ -44,9 +44,11 @@ Bank range
 
 A first bank of 160 fF units put the match's optimum below code 0 at tt. With
 70 fF units the optimum was beyond code 15. The wcs and bcs capacitor corners
-move the optimum by about six codes each way, so the final bank is 3.2 pF
-fixed plus 90 fF units, and the optimum lies near code 0 to 4 at ss_hot and
-ss_cold and near code 12 to 15 at ff_cold.
+move the optimum by about six codes each way, so the first cut's bank was
+3.2 pF fixed plus 90 fF units, with the optimum near code 0 to 4 at ss_hot
+and ss_cold and near code 12 to 15 at ff_cold. That left the ends of the bank
+at four corners and crossings, and the note "Bank range and centring" below
+gives the bank that replaced it.
 
 Loop-gain probe sign
 --------------------
