@@ -328,11 +328,12 @@ about 4 percent in the bank's resistors and switches. The bcs rppd
 
 The fix is more gain ahead of the buffer. The load went from 4/5 um to
 4/10 um of rppd (about 650 ohm) and the feedback resistor from 14 to 26 um
-(about 13.5 kohm), which keeps the match. The same sweep gave 3.04 dB at
-ss_hot_bcs on the schematic, and the inverter then carries the largest share
+(about 13.5 kohm), which keeps the match. The same kind of sweep gave 3.04 dB
+at ss_hot_bcs on the schematic with the bank of the next note and the shunt
+capacitor still at 28.3 um, and the inverter then carries the largest share
 (MP 10.7 percent, MN 6.8 percent) with the buffer at 9.2 percent.
 
-The gain at ff_cold rose from 21.1 to 24.1 dB. A two-tone transient of the
+The gain at ff_cold rose from 21.1 to 24.0 dB (CI run at commit 301d83f). A two-tone transient of the
 extracted core with the buffer into 200 fF, run by hand at ff_cold and code 8
 with tones of -31 dBm each at 401 and 402 MHz, gave IM3 39.8 dB below the
 tones, so IIP3 is -11.1 dBm at 23.9 dB of gain (the first cut: about -6.5 dBm

@@ -84,7 +84,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l37 lab=rf_in}
 C {lab_pin.sym} -20 300 0 0 {name=l38 lab=g0}
 C {lab_pin.sym} 20 330 0 0 {name=l39 lab=mid0}
 C {lab_pin.sym} 20 300 0 0 {name=l40 lab=vss}
-T {15 um per unit, the first cut's width per femtofarad} 40 240 0 0 0.2 0.2 {}
+T {15 um per unit, 0.07 um per fF, which keeps the switches' loss inside the noise budget} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 300 0 0 {name=RD0 w=0.5e-6 l=135e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 270 0 0 {name=l41 lab=mid0}
 C {lab_pin.sym} 200 330 0 0 {name=l42 lab=vss}

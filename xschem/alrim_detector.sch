@@ -37,9 +37,9 @@ T {steering side} 45 1140 0 0 0.15 0.15 {}
 T {40 kohm, 10 uA of full swing sets the top of det} 345 1140 0 0 0.15 0.15 {}
 T {second ripple pole, about 5 ns} 645 1140 0 0 0.15 0.15 {}
 T {120 uA buffer tail, settles hold to 0.1 mV within the track pulse} 945 1140 0 0 0.15 0.15 {}
-T {unity-gain buffer input} 1245 1140 0 0 0.15 0.15 {}
-T {unity-gain buffer output side} 1545 1140 0 0 0.15 0.15 {}
-T {mirror load, three times the first cut with the tail} 45 1440 0 0 0.15 0.15 {}
+T {unity-gain buffer input, scaled with the 120 uA tail} 1245 1140 0 0 0.15 0.15 {}
+T {unity-gain buffer output side, scaled with the tail} 1545 1140 0 0 0.15 0.15 {}
+T {mirror load, scaled with the tail} 45 1440 0 0 0.15 0.15 {}
 T {mirror load} 345 1440 0 0 0.15 0.15 {}
 T {0.6 pF, takes the charge of hold at track and filters the buffer} 645 1440 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=in}
