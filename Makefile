@@ -1,14 +1,30 @@
 CELLS = alrim_core alrim_bias alrim_buffer alrim_detector alrim_trackhold alrim_comparator
 
-.PHONY: all netlist logic layout layout-plot rules test tt comparator crossings schematic clean
+.PHONY: all netlist logic logic-bench flow model twotone layout layout-plot rules test tt comparator crossings schematic clean
 
-all: netlist logic layout
+all: netlist logic model layout
 
 netlist:
 	tclsh scripts/netlist.tcl $(CELLS)
 
 logic:
 	tclsh scripts/logic.tcl
+
+logic-bench:
+	signoff sim signoff/alrim.toml logic --corner tt --out build/logic_bench
+
+# alrim_cal through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh scripts/flow.tcl
+
+model:
+	mkdir -p build/model
+	openvaf src/model/alrim_lna.va -o build/model/alrim_lna.osdi
+
+# the transistors' two-tone run beside the model's, at the corner of highest gain
+twotone: all
+	signoff sim benches/hand.toml twotone --corner ff_cold --samples 0 --out build/twotone
+	signoff sim signoff/alrim.toml model --corner ff_cold --out build/model_ff_cold
 
 layout:
 	rm -f build/layout/alrim_core.gds

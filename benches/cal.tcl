@@ -2,28 +2,9 @@
 # calibration bench: run by signoff once a corner and sample, in the project's root
 
 set root [pwd]
-source [file join $root scripts measure.tcl]
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "cal: $name is not set"
-        exit 1
-    }
-}
-set dir $env(SIGNOFF_DIR)
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root scripts bench.tcl]
+namespace import bench::slurp bench::show
+set dir [bench::folder cal]
 
 # ngspice lowers the case of sim_args, so the logic is linked in under a lower-case name
 set logic [file join $root build logic alrim_cal_sweep.vvp]
@@ -36,20 +17,7 @@ file link -symbolic [file join $dir sweep.vvp] $logic
 
 proc simulate {name deck} {
     global dir
-    spit [file join $dir $name.sp] $deck
-    # in the run folder, where sim_args finds the logic
-    set here [pwd]
-    cd $dir
-    # stderr apart, since a message there can land in the middle of a printed number
-    set status [catch {exec stdbuf -oL ngspice -b $name.sp > $name.log 2> $name.err} message]
-    cd $here
-    set log [slurp [file join $dir $name.log]]\n[slurp [file join $dir $name.err]]
-    set fatal {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*Unable to open.*|.*[Mm]ismatched.*}
-    if {$status || [regexp -line $fatal $log bad]} {
-        puts stderr "cal: ngspice failed in $name: [expr {$status ? $message : $bad}]"
-        exit 1
-    }
-    return [measure::figures [slurp [file join $dir $name.log]]]
+    return [bench::simulate cal $dir $name $deck]
 }
 
 set header "* calibration bench\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"
@@ -80,6 +48,8 @@ append deck ".control\nsave v(rf_out) v(done) v(code3) v(code2) v(code1) v(code0
 append deck "tran 100p 6.55u 0 100p\n"
 append deck "wrdata rf_out.txt v(rf_out)\n"
 append deck "wrdata gate.txt v(xdut.xlna.xcore.gate)\n"
+# for the datasheet's plot of the calibration
+append deck "wrdata calibration.txt v(xdut.det) v(xdut.hold) v(xdut.track) v(code3) v(code2) v(code1) v(code0)\n"
 append deck "meas tran t_done when v(done)=0.6 rise=1\n"
 foreach {name time} {chosen 3.45u first 3.55u last 3.65u} {
     foreach bit {3 2 1 0} {
@@ -159,10 +129,6 @@ foreach edge $edges {
         }
     }
     lappend gate_steps [expr {1e3 * $step}]
-}
-
-proc show {name value} {
-    puts [format "%s = %.6g" $name $value]
 }
 
 # the calibrated circuit's own figures from the transient

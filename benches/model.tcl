@@ -1,0 +1,147 @@
+#!/usr/bin/env tclsh
+# model bench: run by signoff once a corner, in the project's root
+
+set root [pwd]
+source [file join $root scripts model.tcl]
+namespace import bench::slurp bench::show
+set dir [bench::folder model]
+
+proc simulate {name deck} {
+    global dir
+    return [bench::simulate model $dir $name $deck]
+}
+
+set frequency 403.5e6
+set omega [expr {2 * acos(-1) * $frequency}]
+set load 200e-15
+set header "* model bench\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"
+
+# small signal at every code
+set sweep [simulate sweep [model::sweep_deck $header $root $frequency]]
+lassign [model::sweep_results $sweep] phasor gains s11s
+set best [measure::best $gains]
+
+# the inverter's transconductance with its output held by a large capacitor
+set deck $header[bench::receive_path $root $best]
+append deck "vsrc emf 0 dc 0 ac 2\nvheld out held 0\ncheld held 0 1u\n.control\nset num_threads=1\nac lin 1 $frequency $frequency\n"
+append deck "let held_re = real(i(vheld))\nlet held_im = imag(i(vheld))\nlet gate_re = real(v(xcore.gate))\nlet gate_im = imag(v(xcore.gate))\n"
+append deck "print held_re held_im gate_re gate_im\n.endc\n.end\n"
+set short [simulate short $deck]
+set transconductance [model::div [model::figure $short held] [model::figure $short gate]]
+set gm [expr {-[lindex $transconductance 0]}]
+if {$gm <= 0} {
+    puts stderr "model: the held output gives no positive transconductance ($transconductance)"
+    exit 1
+}
+
+# gain compression from gate to rf_out at the best code, tones of -45 and -25 dBm available
+set small_emf [expr {sqrt(8 * 50 * 1e-3 * 10 ** (-45 / 10.0))}]
+set large_emf [expr {sqrt(8 * 50 * 1e-3 * 10 ** (-25 / 10.0))}]
+set period [expr {1 / $frequency}]
+set settle 150e-9
+set deck "$header[bench::receive_path $root $best].param emf=$small_emf\n"
+append deck "vsrc emf 0 dc 0 sin(0 {emf} $frequency)\n.control\nset num_threads=1\nsave v(xcore.gate) v(rf_out)\n"
+foreach {name amplitude} [list small $small_emf large $large_emf] {
+    append deck "alterparam emf=$amplitude\nreset\ntran 20p [expr {$settle + 8 * $period}] $settle 20p\n"
+    append deck "wrdata ${name}_gate.txt v(xcore.gate)\nwrdata ${name}_output.txt v(rf_out)\ndestroy all\n"
+}
+append deck ".endc\n.end\n"
+simulate large $deck
+foreach name {small large} {
+    foreach node {gate output} {
+        lassign [measure::window [slurp [file join $dir ${name}_$node.txt]] $settle 1] times values
+        set ${name}_$node [lindex [model::phasors $times $values [list $frequency]] 0]
+    }
+    set ${name}_amplitude [model::magnitude [set ${name}_gate]]
+    set ${name}_gain [expr {[model::magnitude [set ${name}_output]] / [set ${name}_amplitude]}]
+}
+set k3 [model::cubic $small_amplitude $small_gain $large_amplitude $large_gain]
+
+# parameters from the small signal: input admittances over every code, the bank from each code,
+# the output node and the follower at the best code
+set currents {}
+set gates {}
+set inputs {}
+for {set code 0} {$code < 16} {incr code} {
+    lassign [dict get $phasor $code] ant input gate
+    lappend currents [model::div [model::sub {2.0 0.0} $ant] {50.0 0.0}]
+    lappend gates $gate
+    lappend inputs $input
+}
+lassign [model::input_admittances $currents $gates $inputs] ygate yin
+set banks {}
+for {set code 0} {$code < 16} {incr code} {
+    lassign [dict get $phasor $code] ant input gate
+    lappend banks [model::div [model::mul $ygate $gate] [model::sub $input $gate]]
+}
+lassign [model::bank $frequency {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} $banks] cbase cstep rstep
+lassign [dict get $phasor $best] ant input gate out output
+set yout [model::div [model::mul [list [expr {-$gm}] 0.0] $gate] $out]
+lassign [model::follower $frequency [model::div $output $out] $load] abuf rbuf
+
+set parameters [dict create \
+    cbase $cbase cstep $cstep rstep $rstep \
+    gin [lindex $yin 0] cin [expr {[lindex $yin 1] / $omega}] \
+    ggate [lindex $ygate 0] cgate [expr {[lindex $ygate 1] / $omega}] \
+    gm $gm k3 $k3 gout [lindex $yout 0] cout [expr {[lindex $yout 1] / $omega}] \
+    abuf $abuf rbuf $rbuf]
+set card ""
+dict for {name value} $parameters {
+    append card " $name=[format %.8g $value]"
+}
+
+# the model at every code, small signal
+set deck "* alrim_lna model\n"
+for {set code 0} {$code < 16} {incr code} {
+    append deck ".model lna$code alrim_lna_model code=$code$card\n"
+    append deck "vsrc$code emf$code 0 dc 0 ac 2\nnlna$code emf$code ant$code output$code lna$code\ncload$code output$code 0 200f\n"
+}
+append deck ".control\nset num_threads=1\nac lin 1 $frequency $frequency\n"
+for {set code 0} {$code < 16} {incr code} {
+    append deck "let gain$code = db(v(output$code))\nlet s11_$code = db(v(ant$code) - 1)\nprint gain$code s11_$code\n"
+}
+append deck ".endc\n.end\n"
+set small_signal [simulate model_ac $deck]
+
+# the model's two-tone run at the best code, tones of -31 dBm available at 401 and 402 MHz, read over 1 us
+set tone [expr {sqrt(8 * 50 * 1e-3 * 10 ** (-31 / 10.0))}]
+set deck "* alrim_lna model, two tones\n.model lna alrim_lna_model code=$best$card\n"
+append deck "vfirst emf middle dc 0 sin(0 $tone 401e6)\nvsecond middle 0 dc 0 sin(0 $tone 402e6)\n"
+append deck "nlna emf ant output lna\ncload output 0 200f\n"
+append deck ".control\nset num_threads=1\nsave v(output)\ntran 20p 1.1u 0.1u 20p\nwrdata twotone.txt v(output)\n.endc\n.end\n"
+simulate model_twotone $deck
+lassign [measure::window [slurp [file join $dir twotone.txt]] 0.1e-6 1.1e-6] times values
+set tones [model::phasors $times $values {400e6 401e6 402e6 403e6}]
+set iip3 [model::iip3 [model::available_dbm $tone 50] $tones]
+
+# figures
+set gain [lindex $gains $best]
+set model_gain [measure::figure $small_signal gain$best]
+show gain_error_db [expr {abs($model_gain - $gain)}]
+show iip3_dbm $iip3
+show best_code $best
+show gain_db $gain
+show model_gain_db $model_gain
+show idd_ma [expr {1e3 * [measure::figure $sweep idd]}]
+show gate_small_mv [expr {1e3 * $small_amplitude}]
+show gate_large_mv [expr {1e3 * $large_amplitude}]
+show compression_db [expr {20 * log10($large_gain / $small_gain)}]
+for {set code 0} {$code < 16} {incr code} {
+    show gain${code}_db [lindex $gains $code]
+    show model_gain${code}_db [measure::figure $small_signal gain$code]
+    show s11_${code}_db [lindex $s11s $code]
+    show model_s11_${code}_db [measure::figure $small_signal s11_$code]
+}
+show cbase_ff [expr {1e15 * $cbase}]
+show cstep_ff [expr {1e15 * $cstep}]
+show rstep_ohm $rstep
+show gin_us [expr {1e6 * [dict get $parameters gin]}]
+show cin_ff [expr {1e15 * [dict get $parameters cin]}]
+show ggate_ms [expr {1e3 * [dict get $parameters ggate]}]
+show cgate_ff [expr {1e15 * [dict get $parameters cgate]}]
+show gm_ms [expr {1e3 * $gm}]
+show k3_per_v2 $k3
+show gout_ms [expr {1e3 * [dict get $parameters gout]}]
+show cout_ff [expr {1e15 * [dict get $parameters cout]}]
+show abuf $abuf
+show rbuf_ohm $rbuf

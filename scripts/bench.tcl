@@ -1,0 +1,69 @@
+# shared steps of the command benches: files, ngspice runs in the run folder, printed figures
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval bench {
+    namespace export slurp spit show
+}
+
+proc bench::slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc bench::spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# the run folder, once every variable that signoff sets for a command bench is there
+proc bench::folder {bench} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            puts stderr "$bench: $name is not set"
+            exit 1
+        }
+    }
+    return $env(SIGNOFF_DIR)
+}
+
+# one ngspice run in the run folder, where a model's relative paths and the logic's link resolve;
+# stderr is kept apart, since a message there can land in the middle of a printed number
+proc bench::simulate {bench dir name deck} {
+    spit [file join $dir $name.sp] $deck
+    set here [pwd]
+    cd $dir
+    set status [catch {exec stdbuf -oL ngspice -b $name.sp > $name.log 2> $name.err} message]
+    cd $here
+    set log [slurp [file join $dir $name.log]]\n[slurp [file join $dir $name.err]]
+    set fatal {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*Unable to open.*|.*[Mm]ismatched.*|.*unrecognized parameter.*|.*Model issue.*|.*out of bounds.*|.*Unknown model type.*}
+    if {$status || [regexp -line $fatal $log bad]} {
+        puts stderr "$bench: ngspice failed in $name: [expr {$status ? $message : $bad}]"
+        exit 1
+    }
+    return [measure::figures [slurp [file join $dir $name.log]]]
+}
+
+proc bench::show {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# the receive path on transistors at a fixed bank code, from a 50 ohm antenna through the coil to the
+# buffer into 200 fF, with the detector hanging on rf_out; the source from emf to ground is the caller's
+proc bench::receive_path {root code} {
+    return [string map [list @root@ $root @code@ $code] {.param code=@code@
+.include "@root@/benches/static_code.inc"
+rsrc emf ant 50
+lext ant coil 109n
+rext coil rf_in 9.2
+xcore rf_in out out b3 b2 b1 b0 fast vbp vdd 0 alrim_core
+xbias iref_pin cal_en vbp vbn ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_bias
+xbuffer out rf_out vbn vdd 0 alrim_buffer
+cload rf_out 0 200f
+xdetector rf_out det cal_en ib_det vdd 0 alrim_detector
+}]
+}

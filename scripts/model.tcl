@@ -1,0 +1,224 @@
+# parameters of the Verilog-A model from block simulations, and its two-tone figures
+
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
+namespace eval model {}
+
+# complex numbers as {re im}
+proc model::complex {re im} {
+    return [list [measure::number $re "a real part"] [measure::number $im "an imaginary part"]]
+}
+
+proc model::add {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
+
+proc model::sub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc model::mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc model::div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "division by a complex zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc model::magnitude {a} {
+    lassign $a re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc model::db {a} {
+    set magnitude [magnitude $a]
+    if {$magnitude == 0} {
+        error "the decibels of zero"
+    }
+    return [expr {20 * log10($magnitude)}]
+}
+
+# a complex figure printed by ngspice as NAME_re and NAME_im
+proc model::figure {figures name} {
+    return [complex [measure::figure $figures ${name}_re] [measure::figure $figures ${name}_im]]
+}
+
+# phasors (cosine amplitude, minus sine amplitude) of tones of known frequency, by least squares on
+# the simulator's own time points, with an offset and a linear drift fitted beside them
+proc model::phasors {times values frequencies} {
+    if {[llength $times] != [llength $values]} {
+        error "a tone fit needs as many values as times"
+    }
+    set size [expr {2 + 2 * [llength $frequencies]}]
+    if {[llength $times] < 2 * $size} {
+        error "a tone fit of [llength $frequencies] tones needs [expr {2 * $size}] or more points"
+    }
+    set omegas [lmap frequency $frequencies {expr {2 * acos(-1) * [measure::number $frequency frequency]}}]
+    set origin [measure::number [lindex $times 0] time]
+    set normal [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
+    foreach time $times value $values {
+        set t [expr {[measure::number $time time] - $origin}]
+        set v [measure::number $value value]
+        set basis [list 1.0 $t]
+        foreach omega $omegas {
+            lappend basis [expr {cos($omega * $t)}] [expr {sin($omega * $t)}]
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            set bi [lindex $basis $i]
+            set row [lindex $normal $i]
+            for {set j 0} {$j < $size} {incr j} {
+                lset row $j [expr {[lindex $row $j] + $bi * [lindex $basis $j]}]
+            }
+            lset row $size [expr {[lindex $row $size] + $bi * $v}]
+            lset normal $i $row
+        }
+    }
+    set solution [measure::solve $normal]
+    set result {}
+    for {set k 0} {$k < [llength $frequencies]} {incr k} {
+        set a [lindex $solution [expr {2 + 2 * $k}]]
+        set b [lindex $solution [expr {3 + 2 * $k}]]
+        # the phasor is taken from the first time point
+        lappend result [list $a [expr {-$b}]]
+    }
+    return $result
+}
+
+# least-squares line: intercept and slope
+proc model::line {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "a line needs two or more pairs"
+    }
+    set slope [measure::slope $xs $ys]
+    set n [llength $xs]
+    set sum 0.0
+    foreach x $xs y $ys {
+        set sum [expr {$sum + $y - $slope * $x}]
+    }
+    return [list [expr {$sum / $n}] $slope]
+}
+
+# Admittances at the gate and at rf_in from every code's input current i = ygate vgate + yin vin,
+# solved together by least squares on real and imaginary parts
+proc model::input_admittances {currents gates inputs} {
+    if {[llength $currents] != [llength $gates] || [llength $currents] != [llength $inputs] || [llength $currents] < 2} {
+        error "the input fit needs two or more codes, each with a current, a gate and an input voltage"
+    }
+    set normal [lrepeat 4 [lrepeat 5 0.0]]
+    foreach current $currents gate $gates input $inputs {
+        lassign $current ir ii
+        lassign $gate gr gi
+        lassign $input vr vi
+        # unknowns: ygate re, im, yin re, im
+        foreach row [list [list $gr [expr {-$gi}] $vr [expr {-$vi}] $ir] [list $gi $gr $vi $vr $ii]] {
+            for {set i 0} {$i < 4} {incr i} {
+                for {set j 0} {$j < 5} {incr j} {
+                    lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
+                }
+            }
+        }
+    }
+    lassign [measure::solve $normal] gre gim ire iim
+    return [list [list $gre $gim] [list $ire $iim]]
+}
+
+# bank from its admittance at each code: y = j w (cbase + code cstep) + code w^2 cstep^2 rstep, to first order in rstep
+proc model::bank {frequency codes admittances} {
+    if {[llength $codes] != [llength $admittances] || [llength $codes] < 2} {
+        error "the bank fit needs two or more codes, each with an admittance"
+    }
+    set omega [expr {2 * acos(-1) * [measure::number $frequency frequency]}]
+    set capacitances [lmap admittance $admittances {expr {[lindex $admittance 1] / $omega}}]
+    set conductances [lmap admittance $admittances {lindex $admittance 0}]
+    lassign [line $codes $capacitances] cbase cstep
+    if {$cstep <= 0} {
+        error "the bank's capacitance does not rise with the code"
+    }
+    set slope [lindex [line $codes $conductances] 1]
+    set rstep [expr {max(0.0, $slope / ($omega * $omega * $cstep * $cstep))}]
+    return [list $cbase $cstep $rstep]
+}
+
+# cubic coefficient k3 (per volt squared) of v + k3 v^3 from the gain at a small and a large gate amplitude,
+# since the fundamental of a cubic grows as 1 + 3/4 k3 a^2
+proc model::cubic {small_amplitude small_gain large_amplitude large_gain} {
+    foreach value [list $small_amplitude $small_gain $large_amplitude $large_gain] {
+        if {[measure::number $value "a compression figure"] <= 0} {
+            error "a compression figure is not positive: $value"
+        }
+    }
+    set spread [expr {$large_amplitude ** 2 - $small_amplitude ** 2}]
+    if {$spread <= 0} {
+        error "the large amplitude is not larger than the small one"
+    }
+    return [expr {4.0 / 3.0 * ($large_gain / $small_gain - 1) / $spread}]
+}
+
+# available power in dBm of a tone of this EMF amplitude behind rs
+proc model::available_dbm {amplitude rs} {
+    return [expr {10 * log10($amplitude ** 2 / (8.0 * $rs) / 1e-3)}]
+}
+
+# IIP3 from the output phasors at 2 f1 - f2, f1, f2 and 2 f2 - f1, each side's intercept, the worse one
+proc model::iip3 {tone_dbm phasors} {
+    if {[llength $phasors] != 4} {
+        error "a two-tone figure needs four phasors, not [llength $phasors]"
+    }
+    lassign [lmap phasor $phasors {db $phasor}] low first second high
+    set below [expr {$tone_dbm + ($first - $low) / 2.0}]
+    set above [expr {$tone_dbm + ($second - $high) / 2.0}]
+    return [expr {min($below, $above)}]
+}
+
+# follower gain and output resistance from out to rf_out into a known load
+proc model::follower {frequency transfer load} {
+    set omega [expr {2 * acos(-1) * [measure::number $frequency frequency]}]
+    lassign [div {1.0 0.0} $transfer] re im
+    if {$re <= 0} {
+        error "the follower's transfer has no positive real part"
+    }
+    set gain [expr {1.0 / $re}]
+    return [list $gain [expr {$im * $gain / ($omega * $load)}]]
+}
+
+# the receive path's small signal at every code, with an emf of 2 V, so that half the emf is 1 V
+proc model::sweep_deck {header root frequency} {
+    set deck $header[bench::receive_path $root 8]
+    append deck "vsrc emf 0 dc 0 ac 2\n.control\nset num_threads=1\nop\nlet idd = -i(vdd)\nprint idd\n"
+    for {set code 0} {$code < 16} {incr code} {
+        append deck "alterparam code=$code\nreset\nac lin 1 $frequency $frequency\n"
+        foreach {name node} {ant v(ant) input v(rf_in) gate v(xcore.gate) out v(out) output v(rf_out)} {
+            append deck "let ${name}${code}_re = real($node)\nlet ${name}${code}_im = imag($node)\n"
+            append deck "print ${name}${code}_re ${name}${code}_im\n"
+        }
+        append deck "destroy all\n"
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# each code's phasors at ant, rf_in, gate, out and rf_out, with its gain and S11 in dB
+proc model::sweep_results {figures} {
+    set phasors [dict create]
+    set gains {}
+    set s11s {}
+    for {set code 0} {$code < 16} {incr code} {
+        set row [lmap name {ant input gate out output} {figure $figures $name$code}]
+        dict set phasors $code $row
+        lappend gains [db [lindex $row 4]]
+        lappend s11s [db [sub [lindex $row 0] {1.0 0.0}]]
+    }
+    return [list $phasors $gains $s11s]
+}
