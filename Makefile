@@ -1,6 +1,6 @@
 CELLS = alrim_core alrim_bias alrim_buffer alrim_detector alrim_trackhold alrim_comparator
 
-.PHONY: all netlist logic logic-bench flow model twotone layout layout-plot rules test tt comparator crossings schematic clean
+.PHONY: all netlist logic logic-bench flow model twotone layout layout-plot rules test tt comparator crossings schematic plots clean
 
 all: netlist logic model layout
 
@@ -53,6 +53,13 @@ schematic: all
 comparator: all
 	signoff sim signoff/alrim.toml comparator --corner tt
 	signoff sim signoff/alrim.toml comparator_cells --corner tt
+
+# the datasheet's plots from fresh runs on the extracted core
+plots: all
+	rm -rf build/curves build/cal_plot
+	signoff sim benches/hand.toml curves --corner tt,ss_hot_bcs --samples 0 --out build/curves
+	signoff sim signoff/alrim.toml cal --corner tt --samples 0 --out build/cal_plot
+	tclsh scripts/plot.tcl build/curves build/cal_plot doc
 
 clean:
 	rm -rf build

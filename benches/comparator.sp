@@ -78,9 +78,11 @@ foreach common 0.3 0.15 0.45
   end
 
   * first step where better is high, last step where worse is high
+  * The first strobe comes 280 ns after cal_en, before the bias has settled
+  * at the slow corners, so its decision is not read.
   let better_step = -1
   let worse_step = -1
-  let step = 0
+  let step = 1
   while step lt 33
     if better_step lt 0
       if better_high[step] gt 0
@@ -103,7 +105,7 @@ foreach common 0.3 0.15 0.45
 
   * decisions out of order with the sweep
   let reversals = 0
-  let step = 0
+  let step = 1
   while step lt 33
     if (step ge better_step) ne (better_high[step] gt 0)
       let reversals = reversals + 1

@@ -54,7 +54,7 @@ Calibration
 At power-up the bench injects a -30 dBm tone at 403.5 MHz. While rst_n is low
 the bank holds code 8 and the fast-settle switch shorts the PMOS gate's bias
 resistor. After rst_n rises the state machine powers the calibration blocks
-up, applies code 0 and waits 16 clock cycles. fast falls after four of them,
+up, applies code 0 and waits 16 clock cycles. fast falls after eight of them,
 and the hold capacitor tracks det during the last four. The machine then
 steps the bank through codes 0 to 15 at 3 cycles a code. In each code det
 settles for 2 cycles and the two comparators decide in the third: "better"
@@ -73,7 +73,7 @@ calibration blocks power down and done rises.
    * - rst_n released by the bench
      -
      - 0.1 us
-   * - bias wait with code 0 (fast high for the first 4 cycles, hold tracking for the last 4)
+   * - bias wait with code 0 (fast high for the first 8 cycles, hold tracking for the last 4)
      - 16
      - 0.91 us
    * - codes 0 to 15, 3 cycles each
@@ -82,6 +82,78 @@ calibration blocks power down and done rises.
    * - midpoint applied, done
      - 0
      - 3.31 us
+
+Calibration logic
+-----------------
+
+alrim_cal (``src/rtl/alrim_cal.sv``) is synthesisable SystemVerilog and runs
+under d_cosim in the ``cal`` and ``system`` benches. Its own benches are
+digital and carry no analog corner.
+
+The ``logic`` bench (``benches/logic.tcl``) compiles two testbenches with
+Icarus. The self-checking testbench places alrim_cal beside a model of the
+analog, in which det is a table of the code, hold follows det while track is
+high, and the two comparators decide 2 ns after each strobe with a 3 mV
+threshold and an offset of their own. A reference written in the testbench
+from the sequence above gives the chosen code, first and last, and every
+output is checked at every clock edge, with done due within 4 us of the
+release. The cases are a flat symmetric peak, a sharp peak, a peak at code 0
+and at code 15, a monotonic rise and fall, steps smaller than the threshold,
+a reset during the sweep and a reset after done. The reset test starts with
+every signal unknown, applies reset while the clock is still unknown, runs a
+calibration, a second reset and a second calibration, and counts every output
+bit that is unknown at any clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Specification
+     - Result
+   * - Failed checks of the self-checking testbench (``logic.failures``)
+     - 0
+     - 0 of 11074
+   * - Outputs unknown after reset (``logic.unknown_outputs``)
+     - 0
+     - 0 over 311 sampled edges
+
+The results are from ``signoff sim signoff/alrim.toml logic --corner tt`` at
+commit f6d9714. done rose 3201 to 3224 ns after the release in every case.
+
+alrim_cal also goes through the stock OpenROAD flow on the ihp-sg13g2
+platform with sg13g2_stdcell (``scripts/flow.tcl``, ``make flow``, and the
+``flow`` bench). Synthesis reads the SystemVerilog through slang, and the flow
+repairs both Liberty corners (slow at 1.08 V and 125 C, fast at 1.32 V and
+-40 C) with a hold margin of 0.1 ns, on a 100 um core in a 140 um die. The
+constraints are a 50 ns clock with a 5 percent early and late derate,
+comparator decisions arriving 5 to 20 ns after the rising edge and captured at
+the falling edge, 10 ns of every cycle kept at each output for the kit buffer
+into the analog with a 10 fF load, and rst_n not timed against the clock. Each
+corner is then timed alone on the routed block with the flow's extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Specification
+     - Result
+   * - Worst setup slack, slow and fast corners (ns)
+     - at least 0
+     - 3.745 (slow, better to last[2])
+   * - Worst hold slack, slow and fast corners (ns)
+     - at least 0
+     - 0.181 (fast, done)
+   * - Router DRC and antenna violations
+     - 0
+     - 0
+   * - Cells after routing, without fill
+     - no limit
+     - 157 (24 flip-flops), 2426 um2
+
+The results are from ``signoff sim signoff/alrim.toml flow --corner tt`` at
+commit f6d9714. The detailed router skips the LEF58_ENCLOSURE rules of the
+contacts and vias (warning DRT-0349), so its count does not cover via
+enclosure, and no KLayout DRC was run on the block.
 
 Ports
 -----
@@ -557,6 +629,117 @@ The IIP3 row and the model's gain against the transistors need the Verilog-A
 model, which is not built yet, and stand in ``signoff/pending``. A two-tone
 transient of the extracted core run by hand at ff_cold and code 8 (tones of
 -31 dBm at 401 and 402 MHz) gave an IIP3 of -11.1 dBm at 23.9 dB of gain.
+
+Behavioural model
+-----------------
+
+``src/model/alrim_lna.va`` is a Verilog-A model of the receive path, compiled
+by OpenVAF (``make model``) and loaded by every simulation of
+``signoff/alrim.toml``. It holds only continuous-time terms. Its ports are the
+source's EMF, the antenna node and rf_out, and the 200 fF load stays outside
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Model
+     - Parameters
+   * - antenna and coil
+     - 50 ohm, then 109 nH in series with 9.2 ohm
+     - rs, lcoil, rcoil
+   * - bank
+     - cbase from rf_in to the gate, beside a branch of code times cstep in
+       series with rstep over code
+     - code, cbase, cstep, rstep
+   * - rf_in to ground
+     - conductance and capacitance (switch junctions, wiring, pull-down)
+     - gin, cin
+   * - gate node
+     - conductance and capacitance to ground, as the feedback amplifier loads
+       the gate
+     - ggate, cgate
+   * - inverter
+     - current gm (v + k3 v^3) into gout and cout
+     - gm, k3, gout, cout
+   * - buffer
+     - gain abuf behind rbuf into the external load
+     - abuf, rbuf
+
+The ``model`` bench (``benches/model.tcl``) takes the parameters at each corner
+from block simulations of the transistors, with the extracted core:
+
+* an operating point and an AC run at 403.5 MHz at every code give the
+  phasors at ant, rf_in, the gate, out and rf_out. gin, cin, ggate and cgate
+  come from a least-squares fit of the input current over the 16 codes, and
+  the bank's admittance at each code then gives cbase and cstep (its
+  capacitance against the code) and rstep (its conductance against the code);
+* an AC run with out held by 1 uF gives gm from the current into the hold, and
+  the gain from the gate to out at the code of highest gain then gives gout
+  and cout;
+* the transfer from out to rf_out gives abuf and rbuf;
+* a transient at the code of highest gain with tones of -45 and -25 dBm
+  available at 403.5 MHz gives k3 from the compression between the gate and
+  rf_out, so the cubic term covers core and buffer together.
+
+The model then runs an AC sweep of the 16 codes and a two-tone transient at
+401 and 402 MHz (-31 dBm available per tone) at the code of highest gain. The
+bench prints ``gain_error_db`` (the model's gain against the transistors' at
+403.5 MHz at that code), ``iip3_dbm`` (referred to the available power of one
+tone, the worse of the products at 400 and 403 MHz), the gain and S11 of both
+at every code, and every parameter. The extraction's procedures are in
+``scripts/model.tcl`` and their tests in ``tests/model.test``.
+
+Parameters at tt from ``signoff sim signoff/alrim.toml model --corner tt``
+(commit f6d9714, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Parameter
+     - Value
+   * - cbase
+     - 1853 fF
+     - gm
+     - 12.95 mS
+   * - cstep
+     - 268.7 fF
+     - k3
+     - -10.85 V\ :sup:`-2`
+   * - rstep
+     - 17.8 ohm
+     - gout
+     - 2.48 mS
+   * - gin
+     - -7.0 uS
+     - cout
+     - 372 fF
+   * - cin
+     - 49.6 fF
+     - abuf
+     - 0.839
+   * - ggate
+     - 1.18 mS
+     - rbuf
+     - 178 ohm
+   * - cgate
+     - 2111 fF
+     -
+     -
+
+gin comes out slightly negative. It is a remainder of the fit, which lumps the
+switches' junctions and the bank's loss into two-terminal elements, and it
+moves no figure behind 59 ohm of source and coil. At that run the model's gain
+lies within 0.16 dB of the transistors' at every code (0.03 dB at code 8, the
+code of highest gain) and its S11 within 2.1 dB, closest near the match.
+
+``make twotone`` runs a two-tone transient of the transistors, with the
+extracted core, at ff_cold and its code of highest gain, outside CI. At
+commit f6d9714 it gave an IIP3 of -11.16 dBm against the model's -11.10 dBm
+at the same corner and code (design notes, "Model against the transistors'
+two tones").
 
 Stability
 ---------

@@ -161,8 +161,11 @@ ss_cold and ss_hot_bcs the comparator bench reads a trip point of -8 mV at
 0.45 V common mode, from a "better" decision at the first strobe 280 ns after
 cal_en rises. The first cut's sizes make the same first decision in a
 shortened copy of the deck, so it points to the bench's first strobe coming
-before the bias has settled at that common mode, not to the latch. The
-calibration's own mismatch row held with a shortfall of at most 0.048 dB on
+before the bias has settled at that common mode, not to the latch. The bench
+now reads its decisions from the second strobe on, and a rerun at ss_hot
+(``signoff sim signoff/alrim.toml comparator --corner ss_hot``) reads trip
+points of 3.5 to 4.0 mV at all three common modes, with one decision out of
+order at 0.45 V. The calibration's own mismatch row held with a shortfall of at most 0.048 dB on
 its 8 samples in the CI run at commit 301d83f.
 
 Run times
@@ -267,8 +270,9 @@ sf and fs at 27 C and 1.2 V. The power-up deck ``system`` was not run there.
   the bench's fixed 79 mV point is 11.8 to 18.1 mV/dB, which is not the
   operating point any longer (see the detector note).
 * ``comparator``: decisions take at most 12.2 ns. At ff_hot_low, ff_hot_low_wcs
-  and sf_typ the bench reads the first-strobe trip point of -8 mV at 0.45 V
-  that the comparator note describes, and otherwise 2.5 to 4.5 mV. At the two
+  and sf_typ the bench read the first-strobe trip point of -8 mV at 0.45 V
+  that the comparator note describes (these crossings were not rerun once the
+  bench skipped its first strobe), and otherwise 2.5 to 4.5 mV. At the two
   ff crossings the settled kick onto a floating hold reaches 0.07 and 0.12 mV,
   against 0.01 mV or less at the other corners.
 
@@ -461,3 +465,45 @@ step to the PMOS gate. The PMOS gate also carries the tone, 39 mV peak to
 peak. The search now stops at the sweep's first code step (1.15 us), so a
 bias that has not settled by then still reads over the row, and bank edges
 no longer count as start-up.
+
+Model against the transistors' two tones
+----------------------------------------
+
+The model's cubic term comes from gain compression of the transistors
+between the gate and rf_out at the code of highest gain, with tones of -45
+and -25 dBm available at 403.5 MHz (gate amplitudes of about 6.5 and 65 mV,
+0.31 dB of compression at tt). Its IIP3 is then taken from a two-tone
+transient of the model at 401 and 402 MHz. A cubic read from compression
+carries the even-order products folded back by the feedback, so ``make
+twotone`` checks it against a two-tone transient of the transistors with the
+extracted core at ff_cold, the corner of highest gain, at code 8 (the code of
+highest gain there), tones of -31 dBm at 401 and 402 MHz and the products read
+at 400 and 403 MHz over 1 us after 0.4 us of settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at ff_cold, code 8
+     - Gain (dB)
+     - IIP3 (dBm)
+   * - transistors, extracted core (``make twotone``, ``signoff sim benches/hand.toml twotone``)
+     - 24.07
+     - -11.16
+   * - model (``signoff sim signoff/alrim.toml model --corner ff_cold``)
+     - 24.06
+     - -11.10
+
+Both runs were made at commit f6d9714. The products at 400 and 403 MHz were
+39.7 and 39.9 dB below the tones. The model's IIP3 at tt from the same bench
+is -10.52 dBm at 23.5 dB of gain.
+
+A buffer fault that moves the model
+-----------------------------------
+
+The fault that moves a figure of the model is planted in alrim_buffer, which
+stays a schematic. The follower's sink loses a digit of its width (1.4 um for
+14 um). At tt the model bench then reads 8.25 dB of compression instead of
+0.31 dB, an IIP3 of -25.5 dBm instead of -10.5 dBm, and a gain at code 8 of
+18.9 dB instead of 23.5 dB, while the model still follows the transistors
+within 0.03 dB. It is aimed at the iip3 row, whose bench takes under a minute
+a corner.

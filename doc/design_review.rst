@@ -26,8 +26,11 @@ written, and the item stands in ``signoff/pending``.
      - Gain window of 19.5 to 22.5 dB over the corners, a buffer that stays
        linear, and the model's cubic term taken from a large-signal run of
        core and buffer.
-     - Gain window: run now (``cal.gain_db`` and ``ac`` at every corner).
-       IIP3 row of the model bench and the two-tone make target: not yet.
+     - Run now: ``cal.gain_db`` at every corner, and ``model.iip3_dbm`` (the
+       iip3 row) at every corner from the model whose cubic term comes from a
+       large-signal run of core and buffer into 200 fF. ``make twotone`` runs
+       the transistors' two-tone transient at ff_cold and is recorded in the
+       design notes beside the model's figure.
    * - DR2
      - With a loaded Q of 2.8 the codes near the peak differ by under
        0.02 dB, so a one-sided search keeps a code with 30 ohm of leftover
@@ -35,9 +38,10 @@ written, and the item stands in ``signoff/pending``.
      - high
      - Two decisions a code, first and last kept, their midpoint applied.
      - Run now: ``cal`` prints first, last, the chosen code and S11 at 401
-       and 406 MHz at every corner and mismatch sample. The logic-bench case
-       with a flat symmetric peak: not yet (the Icarus self-test of
-       ``alrim_cal`` has such a case, but it is not the logic bench).
+       and 406 MHz at every corner and mismatch sample, and the ``logic``
+       bench has a flat symmetric peak at code 9, whose chosen code must lie
+       within one code of it, and whose first, last and midpoint are checked
+       against the testbench's own reference.
    * - DR3
      - An ideal peak detector gives 9 mV/dB at 18 dB, about 6 for a MOS
        detector, and ripple of 0.7 to 1 mV eats the threshold.
@@ -88,8 +92,8 @@ written, and the item stands in ``signoff/pending``.
      - medium
      - Code 0 is always tracked and stored.
      - Run now: ``system`` pulses rst_n again after done and prints both
-       codes, which agree at every corner. The logic-bench sequence: not yet
-       (the Icarus self-test of ``alrim_cal`` has it).
+       codes, which agree at every corner, and the ``logic`` bench has a reset
+       after done that must choose the same code twice.
    * - DR9
      - A 20 kohm pull-down at rf_in and 358 K at ss_hot give a noise figure
        of 3.6 to 3.9 dB.
@@ -155,7 +159,7 @@ extracted core, unless the row says otherwise.
      - Code 0 was judged 0.675 us after the supply reached 90 percent, with
        det 2.9 mV low and rising.
      - medium
-     - Code 0 goes on with cal_en, fast falls after four cycles and code 0 is
+     - Code 0 goes on with cal_en, fast falls after eight cycles and code 0 is
        judged at 1.1 us. Bit 3's gate resistor is 100 kohm, so its switch is
        on within the 100 ns before the strobe. det is still up to 0.7 mV off
        its settled value at the bank's largest step and at code 0 after three

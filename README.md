@@ -80,8 +80,9 @@ The full list of rows, with the ones not met yet, is printed by every
 
 The project needs these tools on the machine: `signoff` (the project's
 sign-off command), ngspice 45 with its d_cosim support for Icarus, xschem,
-Icarus Verilog 13, Magic and Netgen, KLayout's Python module under
-`$PYTHON_EXE`, and the IHP SG13G2 kit in `$PDK_ROOT`. Only a `signoff run`
+Icarus Verilog 13, OpenVAF, Magic and Netgen, KLayout's Python module under
+`$PYTHON_EXE`, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys,
+tcllib, and the IHP SG13G2 kit in `$PDK_ROOT`. Only a `signoff run`
 whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 every failure is on the list of open items.
 
@@ -94,6 +95,18 @@ rule script on the drawn core, and `signoff run` on every configuration in
 `signoff/`, then the open items:
 
     make test
+
+Run the logic's testbench and reset test, or take alrim_cal through the stock
+OpenROAD flow into `build/flow`:
+
+    make logic-bench
+    make flow
+
+Compile the Verilog-A model, or run the transistors' two-tone transient at
+ff_cold beside the model's (by hand, outside CI):
+
+    make model
+    make twotone
 
 Draw the core (`build/layout/alrim_core.gds`), measure its two layout rules,
 or plot it:
@@ -116,8 +129,10 @@ the crossings of the corners (both by hand, outside CI):
 | `layout/` | the Magic script that draws alrim_core and its GDS fix-up |
 | `src/spice/` | hand-written levels: `alrim_lna`, `alrim_logic`, `alrim` |
 | `src/rtl/` | the calibration state machine and its cosimulation wrapper |
-| `benches/` | ngspice decks, the calibration bench and the crossings' configuration |
-| `scripts/` | netlisting, logic build, symbols, measurement procedures, layout rules and plot, test runner |
+| `src/model/` | the Verilog-A model of the receive path |
+| `flow/` | the OpenROAD flow's configuration and constraints for alrim_cal |
+| `benches/` | ngspice decks, the calibration, model, logic and two-tone benches, the logic's testbenches, and the configurations run by hand |
+| `scripts/` | netlisting, logic build, symbols, measurement and model procedures, the flow script, layout rules and plot, test runner |
 | `tests/` | unit tests, their cases and the planted faults |
 | `signoff/` | the configurations, the locked limits and the open items |
 | `doc/` | datasheet, design review, design notes |

@@ -84,7 +84,7 @@ Every figure below is from the schematic (estimated wire loads, no layout), simu
 | ff_cold | 2.0 to 2.5 | 3.0 to 4.0 | 0.006 to 0.016 | 0.20 to 0.26 | 6.3 to 6.8 | 0.009 | 31.2 to 31.7 |
 | ss_hot_bcs | 3.5 (see below) | 3.5 to 4.5 | 0.002 to 0.005 | 0.11 to 0.13 | 13.1 to 13.8 | 0.003 | 28.3 to 29.0 |
 
-At the three ss corners the 0.45 V common mode prints trip_better_mv = -8 with 22 to 25 reversals. There better is already high at the first strobe, 280 ns after cal_en rises, and every later decision is in order (better low below the threshold, worse as in the table). The previous sizes give the same first decision at ss_hot in the same deck cut to its first six strobes at 0.45 V, so the cause is not the new latch sizes. The full bench was not rerun with the previous sizes at the ss corners. The trip_better_mv entries above are those of 0.3 and 0.15 V. Every other decision at every corner was in order.
+At the three ss corners the 0.45 V common mode printed trip_better_mv = -8 with 22 to 25 reversals in these runs. There better was already high at the first strobe, 280 ns after cal_en rises, before the bias had settled, and every later decision was in order. The previous sizes gave the same first decision at ss_hot in the same deck cut to its first six strobes at 0.45 V, so the cause is not the latch sizes. The bench now reads its decisions from the second strobe on. Rerun at ss_hot (`signoff sim signoff/alrim.toml comparator --corner ss_hot`), it reads trip points of 3.5 to 4.0 mV at all three common modes, with one reversal at 0.45 V. The trip_better_mv entries above for the ss corners are those of 0.3 and 0.15 V. Every other decision at every corner was in order.
 
 The previous sizes gave, at tt with the same bench, trip points of 2.5 to 3.0 mV (better) and 3.5 to 4.0 mV (worse), kick_mv of 0.001 to 0.005, kick_peak_mv of 0.17 to 0.21 and delay_ns of 1.1 to 1.2. The input pair of the preamplifier (M4, M5) and its loads are unchanged, so the gain, the designed threshold and the input capacitance are as before.
 
