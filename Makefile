@@ -1,6 +1,6 @@
 CELLS = alrim_core alrim_bias alrim_buffer alrim_detector alrim_trackhold alrim_comparator
 
-.PHONY: all netlist logic logic-bench flow model twotone layout layout-plot rules test tt comparator crossings schematic plots clean
+.PHONY: all netlist logic logic-bench flow model twotone layout layout-plot rules test tt comparator crossings schematic plots technique clean
 
 all: netlist logic model layout
 
@@ -53,6 +53,11 @@ schematic: all
 comparator: all
 	signoff sim signoff/alrim.toml comparator --corner tt
 	signoff sim signoff/alrim.toml comparator_cells --corner tt
+
+# the technique's published expressions and this design's own beside the extracted core at tt
+technique: all
+	signoff sim signoff/alrim.toml technique --corner tt --samples 0 --out build/technique
+	tclsh scripts/technique.tcl build/technique
 
 # the datasheet's plots from fresh runs on the extracted core
 plots: all

@@ -2,9 +2,11 @@
 .param code=8
 .include $ROOT/src/spice/alrim_lna.spice
 
-* antenna, 290 K, and the off-chip coil
+* antenna and the off-chip coil
+* ngspice 45 takes a resistor's temp as an offset from tnom, so the antenna is
+* noiseless here and its 290 K noise is put in through the gain from its emf
 vsrc src 0 dc 0 ac 2
-rsrc src ant 50 temp=16.85
+rsrc src ant 50 noisy=0
 lext ant coil 109n
 rext coil rf_in 9.2
 
@@ -26,9 +28,12 @@ meas ac gain_db find gain at=403.5e6
 meas ac s11_401 find s11 at=401e6
 meas ac s11_406 find s11 at=406e6
 meas ac s11_db max s11
+meas ac gain_mag find vm(rf_out) at=403.5e6
+set response = $curplot
 noise v(rf_out) vsrc lin 1 403.5e6 403.5e6 1
 setplot noise1
-let nf = 10*log10(onoise_spectrum^2/onoise_rsrc^2)
+let source_noise = 4*1.380649e-23*290*50*({$response}.gain_mag/2)^2
+let nf = 10*log10(1 + onoise_spectrum^2/source_noise)
 print nf
 
 * each element's contribution, as onoise_ lines

@@ -15,14 +15,15 @@ set frequency 403.5e6
 set sweep "lin 201 380e6 430e6"
 set header "* curves bench\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"
 
-# the source resistor at 290 K, as the noise figure is defined
+# The antenna is noiseless, and its 290 K noise is put in through the gain from its emf, because
+# ngspice 45 takes a resistor's temp as an offset from tnom.
 set path [bench::receive_path $root 8]
 set source_line "rsrc emf ant 50\n"
 if {[string first $source_line $path] < 0} {
     puts stderr "curves: the receive path has no line '[string trim $source_line]'"
     exit 1
 }
-set path [string map [list $source_line "rsrc emf ant 50 temp=16.85\n"] $path]
+set path [string map [list $source_line "rsrc emf ant 50 noisy=0\n"] $path]
 
 # an emf of 2 V, so that v(rf_out) is the gain over half the emf and v(ant) - 1 is S11
 set circuit "$header${path}vsrc emf 0 dc 0 ac 2\n"
@@ -48,8 +49,10 @@ foreach code $codes {
     append deck "alterparam code=$code\nreset\nac $sweep\nlet gain = db(v(rf_out))\nlet s11 = db(v(ant) - 1)\n"
     append deck "wrdata gain_code$code.txt gain\nwrdata s11_code$code.txt s11\ndestroy all\n"
 }
-append deck "alterparam code=$best\nreset\nnoise v(rf_out) vsrc $sweep 1\nsetplot noise1\n"
-append deck "let nf = 10*log10(onoise_spectrum^2/onoise_rsrc^2)\nwrdata nf_code$best.txt nf\n.endc\n.end\n"
+append deck "alterparam code=$best\nreset\nac $sweep\nlet gain_squared = (mag(v(rf_out)) / 2)^2\nset response = \$curplot\n"
+append deck "noise v(rf_out) vsrc $sweep 1\nsetplot noise1\n"
+append deck "let nf = 10*log10(1 + onoise_spectrum^2 / (4*1.380649e-23*290*50*{\$response}.gain_squared))\n"
+append deck "wrdata nf_code$best.txt nf\n.endc\n.end\n"
 simulate curves $deck
 
 # a curve's value at one frequency, read back from its wrdata file

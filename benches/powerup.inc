@@ -4,9 +4,9 @@
 vdd vdd 0 pwl(0 0 100n {vdd})
 vddd vddd 0 pwl(0 0 100n {vddd})
 
-* -30 dBm at 403.5 MHz from 50 ohm at 290 K, then the off-chip coil
+* -30 dBm at 403.5 MHz from 50 ohm, then the off-chip coil
 vsrc src 0 sin(0 20m 403.5e6)
-rsrc src ant 50 temp=16.85
+rsrc src ant 50
 lext ant coil 109n
 rext coil rf_in 9.2
 

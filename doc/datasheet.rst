@@ -7,6 +7,23 @@ takes a 50 ohm antenna through an off-chip 109 nH coil, and drives the 200 fF
 gate load of the mixer's transconductor. A power-up calibration of 3.3 us
 tunes its input match to the band.
 
+Block diagram
+-------------
+
+::
+
+     antenna    off chip           alrim_core                      alrim_buffer
+     50 ohm --[109 nH, Q 30]--+--[bank b3..b0]--+--gate--[inverter]--out--[follower]--+-- rf_out
+                            rf_in               +--[Rf rppd]---------+                  |  200 fF
+     iref 10 uA --> alrim_bias --> vbp (inverter), vbn (follower), detector and comparator bias
+                                                                                         |
+          +--------------------------------- det <-- alrim_detector <--------------------+
+          |                                   |
+          +--> alrim_comparator x2 <-- hold <-- alrim_trackhold
+                  | better, worse                   ^ track
+     clk 20 MHz --> alrim_cal (SystemVerilog, under d_cosim) --> code[3:0], strobe, track, fast, cal_en, done
+     rst_n      -->
+
 Signal path
 -----------
 
@@ -740,6 +757,180 @@ extracted core, at ff_cold and its code of highest gain, outside CI. At
 commit f6d9714 it gave an IIP3 of -11.16 dBm against the model's -11.10 dBm
 at the same corner and code (design notes, "Model against the transistors'
 two tones").
+
+Technique against simulation
+----------------------------
+
+The technique that ALRIM builds on is the current-reuse inverter with
+resistive feedback of Design of a MedRadio-Band Low-Power Low-Noise Amplifier
+for Medical Devices (in Korean, title in translation). ``make technique`` runs
+the ``technique`` bench (``benches/technique.sp``) at tt on the extracted core
+and evaluates the paper's expressions on its figures with
+``scripts/technique.tcl``. The bench holds nodes with 1 F through a source,
+which shorts or drives them in AC and leaves the operating point alone, and
+reads:
+
+* gm as the drain current into the held output per gate volt at 1 MHz, split
+  between NMOS and PMOS by the phase of the coupled PMOS gate;
+* r_o1||r_o2 as the drain current per output volt with the gate held, less
+  the PMOS gm acting through its coupled gate;
+* R_F as the gate voltage over the feedback port's current, output held;
+* C_gd from the current into the held gate per output volt at 403.5 MHz;
+* the resistance at the gate with the gate driven and the output free, less
+  the bank's current, read whole by holding rf_in and the bank's middle nodes;
+* each element's noise from ``.noise``, grouped by the nets of its device.
+
+The paper's equation (1) gives R_in = (R_F + r_o)/(1 + g_m r_o), with
+g_m = g_mn + g_mp and r_o = r_o1||r_o2. This design adds the coupling k of
+the AC-coupled PMOS gate, the Miller current of C_gd, the buffer's load beside
+r_o, and the output capacitance. With Y_f = 1/R_F + jωC_gd and
+G_L = 1/r_o + jωC_out + Y_buffer, the admittance at the gate is
+Y_in = Y_f (G_L + g_mn + k g_mp)/(G_L + Y_f).
+
+.. list-table:: Resistance at the gate at tt (ohm), extracted core
+   :header-rows: 1
+
+   * - Expression
+     - 1 MHz
+     - Error
+     - 403.5 MHz
+     - Error
+   * - equation (1) as published
+     - 802
+     - -35.8 %
+     - 802
+     - -17.4 %
+   * - with the PMOS gate's coupling
+     - 1266
+     - +1.3 %
+     - 886
+     - -8.7 %
+   * - and the Miller current of C_gd
+     - 1268
+     - +1.5 %
+     - 385
+     - -60.3 %
+   * - and the buffer's load beside r_o
+     - 1258
+     - +0.7 %
+     - 1192
+     - +22.7 %
+   * - and the output capacitance
+     - 1258
+     - +0.7 %
+     - 1004
+     - +3.4 %
+   * - simulated
+     - 1250
+     -
+     - 971
+     -
+
+The figures behind it are g_mn 6.90 mS, g_mp 6.70 mS, r_o1||r_o2 1265 ohm,
+R_F 13.3 kohm, C_gd 133 fF, C_out 128 fF, k of 0.361 at 53.7 degrees at
+1 MHz and 0.798 at 3.4 degrees at 403.5 MHz, and a buffer load of 671 ohm
+behind 8.0 pF. The Miller and load terms pull in opposite directions and come
+close only together. At the five corners the published expression is 31 to
+40 percent low at 1 MHz and 11 to 31 percent low at 403.5 MHz, and the full
+expression within +0.5 to +0.8 percent and +3.0 to +4.5 percent.
+
+The paper's noise factor, its equation (7), has no term for the coil's loss
+or the buffer, so the noise factor is derived for this circuit. With the
+gate's short-circuit current per volt of EMF Y_e, the admittance at the gate
+with the output held Y_g, and the current drawn from the held output per gate
+volt Y_21 (about g_mn + k g_mp - Y_f), the noise factor is
+
+.. math::
+
+   F = 1 + \frac{T}{T_0}\frac{r_L}{R_s}
+         + \frac{T}{T_0}\frac{|Y_g + Y_{21}|^2}{R_F R_s |Y_{21} Y_e|^2}
+         + \frac{(S_n + S_p)|Y_g|^2}{4kT_0 R_s |Y_{21} Y_e|^2}
+         + \frac{T}{T_0}\frac{|Z_b \parallel (Z_c + Z_{core})|^2}{R_L R_s |A_b|^2}
+         + \frac{S_f + S_s}{g_{mf}^2\, 4kT_0 R_s |A_b|^2}
+
+Its terms are the coil's loss r_L, the feedback resistor, the two channels
+(drain noise S_n and S_p with gate and output held), the buffer's load
+resistor R_L, and the follower and its sink. A_b is the follower gate's
+voltage per volt of EMF, Z_c the coupling capacitor, Z_b the load beside the
+follower gate's capacitance and Z_core the core's own output impedance. The
+load resistor drives the follower gate directly as well as through the output
+node, and leaving that path out reads its term 25 percent low. For an ideal
+series match (Y_g + Y_21)/(Y_21 Y_e) is about the source impedance seen from
+the gate, near 190 ohm, so R_F's noise is scaled by |Z_s|²/(R_F R_s) rather
+than by R_s/R_F.
+
+.. list-table:: Noise factor at tt, 403.5 MHz, code 8, extracted core
+   :header-rows: 1
+
+   * - Term
+     - Derived
+     - Simulated
+     - Error
+   * - coil loss
+     - 0.1904
+     - 0.1904
+     - 0.0 %
+   * - feedback resistor
+     - 0.0744
+     - 0.0744
+     - 0.0 %
+   * - NMOS channel
+     - 0.0958
+     - 0.0967
+     - -0.9 %
+   * - PMOS channel
+     - 0.1536
+     - 0.1552
+     - -1.0 %
+   * - buffer's load resistor
+     - 0.0362
+     - 0.0365
+     - -0.8 %
+   * - follower and sink
+     - 0.0813
+     - 0.0848
+     - -4.1 %
+   * - the rest (simulated only)
+     - 0.1196
+     - 0.1196
+     -
+   * - noise figure (dB)
+     - 2.434
+     - 2.449
+     - -0.015 dB
+
+The channels' noise corresponds to 4kTγg_m with γ of 0.74 (NMOS) and 1.23
+(PMOS). "The rest" is the input network, the PMOS bias, the bias block, the
+core's wiring, the kit drivers and the detector. At the five corners the
+derived noise figure lies within 0.013 to 0.018 dB of ``.noise``. The figures
+come from ``make technique`` at tt, and from ``signoff sim
+signoff/alrim.toml technique`` at the five corners, on the extracted core at
+commit ecbbe78 with the technique bench added.
+
+Curves
+------
+
+The curves are drawn by ``make plots`` from its own runs, on the extracted
+core with the other cells as schematics, at commit ecbbe78. Gain, S11 and the
+noise figure come from ``signoff sim benches/hand.toml curves --corner
+tt,ss_hot_bcs``, which sweeps 380 to 430 MHz at codes 0, 4, 8, 12 and 15 and
+at the code of highest gain at 403.5 MHz (8 at tt, 12 at ss_hot_bcs). The
+calibration transient comes from ``signoff sim signoff/alrim.toml cal
+--corner tt``. ss_hot_bcs is the corner of lowest gain and highest noise
+figure.
+
+.. image:: gain_s11_tt.png
+
+.. image:: gain_s11_ss_hot_bcs.png
+
+.. image:: noise_figure.png
+
+The calibration transient shows det and hold from power-up, and the bank
+code. After done the bench reads the chosen, first and last codes back and
+then forces every code in turn (shaded), which gives the sweep that the
+shortfall is measured against.
+
+.. image:: calibration.png
 
 Stability
 ---------

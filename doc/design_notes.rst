@@ -507,3 +507,18 @@ stays a schematic. The follower's sink loses a digit of its width (1.4 um for
 18.9 dB instead of 23.5 dB, while the model still follows the transistors
 within 0.03 dB. It is aimed at the iip3 row, whose bench takes under a minute
 a corner.
+
+Noise temperature of the antenna
+--------------------------------
+
+The antenna resistor of the small-signal decks was given temp=16.85 so that
+it would make its noise at 290 K. A one-resistor deck at -20, 27 and 85 C
+showed ngspice 45 placing it at 317 K at every circuit temperature, and at
+313 K with temp=-10.15 and tnom=50, so the instance temp is an offset from
+tnom. The source's noise was 9 percent high, so every noise figure read low:
+2.29 dB instead of 2.45 dB at tt and code 8 on the extracted core (``ac``,
+``signoff sim signoff/alrim.toml ac --corner tt`` before and after). The
+antenna is now noiseless in ``ac.sp``, in the curves bench and in the
+technique bench, and its 290 K noise is added as 4kT0Rs times the squared
+gain from its EMF to rf_out. Earlier noise figures in these notes were read
+with the antenna at 317 K.

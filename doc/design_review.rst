@@ -247,3 +247,42 @@ part in it. Its findings and their covering runs:
      - medium
      - As R1.
      - Run now: ``cal`` prints gain and slope at every corner.
+
+Review of the technique's expressions
+-------------------------------------
+
+The first cut's comparison of the technique's input-resistance expression
+with simulation was read against the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - The bare expression R_in = (R_F + r_o1||r_o2)/(1 + g_m (r_o1||r_o2))
+       read 36 percent low at 1 MHz and 38 percent high at 403.5 MHz against
+       the simulated resistance at the gate. The PMOS gate is AC coupled,
+       the gate-drain overlap carries a Miller current and the buffer's load
+       lies beside r_o, and the paper's noise factor has no coil or buffer.
+     - medium
+     - ``scripts/technique.tcl`` shows the expression as published and with
+       each term that this design adds, and a noise factor derived for this
+       circuit, each beside the simulated value.
+     - Run now: the ``technique`` bench at every corner, ``make technique``
+       and ``tests/technique.test``.
+   * - T2
+     - The antenna resistor was given temp=16.85 for 290 K, but ngspice 45
+       takes a resistor's temp as an offset from tnom, so the antenna made
+       its noise at 317 K and every noise figure read low (2.29 against
+       2.45 dB at tt, code 8).
+     - high
+     - The antenna is noiseless in every noise run, and its 290 K noise is
+       put in as 4kT0Rs through the gain from its EMF.
+     - Run now: ``cal.nf_db`` and ``ac`` at every corner, and the
+       ``technique`` bench, which reads the same noise figure by its own
+       route.
