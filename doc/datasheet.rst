@@ -276,23 +276,30 @@ Performance
 
 The rows are taken on the extracted core at the code that calibration chose
 at each corner, with the other cells as schematics. Extracted figures come
-from one ``signoff run signoff/alrim.toml`` made by ``.ci/run`` on a clean clone at commit 301d83f, and schematic figures
-from the runs of ``make schematic`` (``signoff sim`` with ``--schematic``):
-cal and stab at commit 94d3858 and system at commit f3631e2, whose circuits
-and benches are those of 301d83f but for the start-up search of ``system``
-in 94d3858. The receive current is bounded at tt
-only and is printed at every corner. The calibration's mismatch row on 8
-fixed-seed samples at tt reads a shortfall of 0 to 0.048 dB (at most 0.5 dB), on
-the extracted core. On a mismatch sample ``cal`` prints only the figures of
-its own transient. The plan's budgets are marked "plan"; the
+from ``signoff run signoff/alrim.toml --release`` at commit f746595, whose
+last line was SIGNOFF PASS. Its circuits are those of the ``.ci/run`` at
+commit 301d83f, and every figure but the noise figures and the model's
+repeats that run. Schematic figures come from the runs of ``make schematic``
+(``signoff sim`` with ``--schematic``): cal and stab at commit 94d3858 and
+system at commit f3631e2, whose circuits and benches are those of 301d83f but
+for the start-up search of ``system`` in 94d3858. The receive current is
+bounded at tt only and is printed at every corner. The calibration's mismatch
+row on 8 fixed-seed samples at tt reads a shortfall of 0 to 0.048 dB (at most
+0.5 dB) on the extracted core. On a mismatch sample ``cal`` prints only the
+figures of its own transient. The plan's budgets are marked "plan", and the
 specification's rows have their limits.
+
+The noise figures were read with the antenna's noise at 290 K. The
+schematic's noise figures were read before that fix, with the antenna at
+317 K (design notes, "Noise temperature of the antenna"), so they read about
+0.05 to 0.2 dB low and were not rerun.
 
 The bank is centred for the extracted core. The schematic carries no wire
 loads, so without the core's wiring its best code sits near the top of the
 bank, and at ss_hot_bcs even code 15 is short of the match: S11 reads -9.1 dB
-and the noise figure 3.52 dB there on the schematic, against -26.5 dB and
-3.14 dB on the extracted core. The schematic figures are shown for
-comparison only.
+and the noise figure 3.52 dB there on the schematic (antenna at 317 K),
+against -26.5 dB and 3.34 dB on the extracted core. The schematic figures are
+shown for comparison only.
 
 .. list-table::
    :header-rows: 1
@@ -372,11 +379,11 @@ comparison only.
    * - Noise figure at 403.5 MHz, calibrated (dB)
      - at most 3.5 (stretch 2.5)
      - extracted, ``cal``
-     - 2.33
-     - 2.77
-     - 2.01
-     - 1.98
-     - 3.14
+     - 2.50
+     - 2.96
+     - 2.16
+     - 2.13
+     - 3.34
    * - Noise figure at 403.5 MHz, calibrated (dB)
      - at most 3.5 (stretch 2.5)
      - schematic, ``cal``
@@ -388,11 +395,11 @@ comparison only.
    * - Noise figure, uncalibrated (dB)
      - no limit
      - extracted, ``cal``
-     - 2.29
-     - 2.68
-     - 1.89
-     - 2.00
-     - 3.26
+     - 2.45
+     - 2.87
+     - 2.03
+     - 2.15
+     - 3.47
    * - Noise figure, uncalibrated (dB)
      - no limit
      - schematic, ``cal``
@@ -625,6 +632,30 @@ comparison only.
      - 0.38
      - 0.70
      - 0.48
+   * - IIP3, tones at 401 and 402 MHz, code of highest gain (dBm)
+     - at least -15
+     - model, ``model``
+     - -10.52
+     - -11.02
+     - -10.84
+     - -11.10
+     - -9.97
+   * - Model's gain less the transistors' at that code (dB)
+     - within 1
+     - model against extracted, ``model``
+     - 0.029
+     - 0.010
+     - 0.021
+     - 0.005
+     - 0.016
+   * - Code of highest gain, small signal
+     - no limit
+     - extracted, ``model``
+     - 8
+     - 6
+     - 5
+     - 8
+     - 12
    * - Phase margin, worst of 16 codes (deg)
      - at least 45
      - extracted, ``stab``
@@ -642,10 +673,9 @@ comparison only.
      - 83.0
      - 80.9
 
-The IIP3 row and the model's gain against the transistors need the Verilog-A
-model, which is not built yet, and stand in ``signoff/pending``. A two-tone
-transient of the extracted core run by hand at ff_cold and code 8 (tones of
--31 dBm at 401 and 402 MHz) gave an IIP3 of -11.1 dBm at 23.9 dB of gain.
+The model's IIP3 is lowest at ff_cold, the corner of highest gain, where the
+transistors' two-tone transient (``make twotone``) gives -11.16 dBm against
+the model's -11.10 dBm.
 
 Behavioural model
 -----------------
@@ -902,10 +932,11 @@ than by R_s/R_F.
 The channels' noise corresponds to 4kTγg_m with γ of 0.74 (NMOS) and 1.23
 (PMOS). "The rest" is the input network, the PMOS bias, the bias block, the
 core's wiring, the kit drivers and the detector. At the five corners the
-derived noise figure lies within 0.013 to 0.018 dB of ``.noise``. The figures
-come from ``make technique`` at tt, and from ``signoff sim
-signoff/alrim.toml technique`` at the five corners, on the extracted core at
-commit ecbbe78 with the technique bench added.
+derived noise figure lies within 0.013 to 0.018 dB of ``.noise``. The tt
+figures come from ``make technique`` at commit 76a83cd, and the five-corner
+figures from ``signoff sim signoff/alrim.toml technique`` on the same circuits
+and bench before it was committed, all on the extracted core. ``signoff run``
+does not run the technique bench, because no row reads it.
 
 Curves
 ------
@@ -952,7 +983,9 @@ figures.
 Open items
 ----------
 
-``signoff/pending`` lists every row and part that is not met or not built yet,
-with its reason: the Verilog-A model and its rows, the logic bench, the reset
-test and the flow, the technique script, two planted faults, det's settling
-at the strobe within 0.1 mV, and the comparator's random offset.
+Every part of the specification is built, and every locked row is met at
+every corner on the extracted core. ``signoff/pending`` lists the design's
+own open items with their reasons: det's settling at the strobe within the
+plan's 0.1 mV (three recorded attempts), the schematic's centring, the
+comparator's random offset against the plan's 2 mV (two recorded attempts),
+and the time of one calibration transient against the aim of 5 minutes.

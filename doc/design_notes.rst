@@ -522,3 +522,19 @@ antenna is now noiseless in ``ac.sp``, in the curves bench and in the
 technique bench, and its 290 K noise is added as 4kT0Rs times the squared
 gain from its EMF to rf_out. Earlier noise figures in these notes were read
 with the antenna at 317 K.
+
+Release run
+-----------
+
+``signoff run signoff/alrim.toml --release -j 8`` was run once, at commit
+f746595, with every part of the specification built. Its last line was::
+
+    SIGNOFF PASS alrim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+All 18 row checks passed at every corner and on the 8 mismatch samples, and
+the three faults of the configuration were caught (fault_circuit by
+rx_current, fault_circuit_model by iip3, fault_logic by logic_bench). The
+rows took 840 s and the faults 308 s on 8 cores. The stretch rows of 24 dB of
+gain and 2.5 dB of noise figure were missed, at 21.92 dB and 3.34 dB worst
+(ss_hot_bcs). The design's own items in ``signoff/pending`` are not rows of
+signoff and did not stop the release.

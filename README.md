@@ -36,13 +36,18 @@ The core (inverter, feedback resistor and bank) is drawn by a Magic script,
 ## Results
 
 Figures at the five corners, on the extracted core (the other cells as
-schematics) from one `signoff run signoff/alrim.toml` made by `.ci/run` on a clean clone at commit 301d83f, and on the
-schematic from the runs of `make schematic` (cal and stab at commit 94d3858,
-system at f3631e2, the same circuits). The bank is centred for the extracted
-core, so the bare schematic, which has no wire loads, sits near the top of
-the bank and misses S11 and the noise figure at ss_hot_bcs. The datasheet
-(`doc/datasheet.rst`) has the full table and the calibration's internal
-figures. No figure comes from the model yet.
+schematics) from `signoff run signoff/alrim.toml --release` at commit f746595,
+whose last line was `SIGNOFF PASS`, and on the schematic from the runs of
+`make schematic` (cal and stab at commit 94d3858, system at f3631e2, the same
+circuits). The bank is centred for the extracted core, so the bare schematic,
+which has no wire loads, sits near the top of the bank and misses S11 and the
+noise figure at ss_hot_bcs. The schematic's noise figures were read with the
+antenna's noise at 317 K, before the fix in the design notes, and read about
+0.05 to 0.2 dB low. IIP3 comes from the Verilog-A model, whose parameters the
+model bench takes from the extracted core at each corner. The datasheet
+(`doc/datasheet.rst`) has the full table, the calibration's internal figures,
+the logic's benches and flow, and the technique's expressions against
+simulation.
 
 | Figure | Specification | Source | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|---|
@@ -54,9 +59,9 @@ figures. No figure comes from the model yet.
 | Worst S11 over 401 to 406 MHz, calibrated (dB) | at most -10 | schematic, `cal` | -20.1 | -20.7 | -24.3 | -14.0 | -9.1 |
 | Worst S11, uncalibrated (dB) |  | extracted, `cal` | -19.2 | -13.9 | -12.0 | -24.2 | -13.5 |
 | Worst S11, uncalibrated (dB) |  | schematic, `cal` | -8.9 | -11.1 | -13.8 | -7.4 | -5.1 |
-| Noise figure at 403.5 MHz, calibrated (dB) | at most 3.5 (stretch 2.5) | extracted, `cal` | 2.33 | 2.77 | 2.01 | 1.98 | 3.14 |
+| Noise figure at 403.5 MHz, calibrated (dB) | at most 3.5 (stretch 2.5) | extracted, `cal` | 2.50 | 2.96 | 2.16 | 2.13 | 3.34 |
 | Noise figure at 403.5 MHz, calibrated (dB) | at most 3.5 (stretch 2.5) | schematic, `cal` | 2.44 | 2.86 | 2.02 | 2.18 | 3.52 |
-| Noise figure, uncalibrated (dB) |  | extracted, `cal` | 2.29 | 2.68 | 1.89 | 2.00 | 3.26 |
+| Noise figure, uncalibrated (dB) |  | extracted, `cal` | 2.45 | 2.87 | 2.03 | 2.15 | 3.47 |
 | Noise figure, uncalibrated (dB) |  | schematic, `cal` | 2.68 | 3.07 | 2.18 | 2.36 | 3.89 |
 | Code chosen (first, last) |  | extracted, `cal` | 7 (6, 9) | 6 (5, 7) | 5 (3, 8) | 9 (8, 10) | 11 (8, 15) |
 | Code chosen (first, last) |  | schematic, `cal` | 14 (13, 15) | 12 (9, 15) | 12 (9, 15) | 13 (12, 15) | 14 (13, 15) |
@@ -70,10 +75,23 @@ figures. No figure comes from the model yet.
 | Core bias settled within 2 percent (ns) | at most 1000 | schematic, `system` | 90 | 150 | 150 | 50 | 130 |
 | Receive current from vdd (mA) | at most 0.6 at tt | extracted, `system` | 0.560 | 0.493 | 0.476 | 0.648 | 0.493 |
 | Receive current from vdd (mA) | at most 0.6 at tt | schematic, `system` | 0.561 | 0.494 | 0.476 | 0.649 | 0.493 |
+| IIP3 at the code of highest gain (dBm) | at least -15 | model, `model` | -10.52 | -11.02 | -10.84 | -11.10 | -9.97 |
+| Model's gain less the transistors' (dB) | within 1 | model against extracted, `model` | 0.029 | 0.010 | 0.021 | 0.005 | 0.016 |
 | Phase margin, worst of 16 codes (deg) | at least 45 | extracted, `stab` | 82.3 | 81.6 | 79.4 | 83.2 | 81.1 |
 | Phase margin, worst of 16 codes (deg) | at least 45 | schematic, `stab` | 82.1 | 81.3 | 79.3 | 83.0 | 80.9 |
 
-The full list of rows, with the ones not met yet, is printed by every
+The logic's rows, from the same run, see no analog corner:
+
+| Figure | Specification | Result |
+|---|---|---|
+| Failed checks of the self-checking testbench | 0 | 0 of 11074 |
+| Outputs unknown after reset in Icarus | 0 | 0 |
+| Worst setup slack of the routed alrim_cal, slow and fast corners (ns) | at least 0 | 3.745 |
+| Worst hold slack, slow and fast corners (ns) | at least 0 | 0.181 |
+| Router DRC and antenna violations | 0 | 0 |
+
+Every locked row is met at every corner, and the four planted faults are
+caught. The design's own open items, with their reasons, are printed by every
 `signoff run` and kept in `signoff/pending`.
 
 ## Use
@@ -82,9 +100,10 @@ The project needs these tools on the machine: `signoff` (the project's
 sign-off command), ngspice 45 with its d_cosim support for Icarus, xschem,
 Icarus Verilog 13, OpenVAF, Magic and Netgen, KLayout's Python module under
 `$PYTHON_EXE`, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys,
-tcllib, and the IHP SG13G2 kit in `$PDK_ROOT`. Only a `signoff run`
-whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-every failure is on the list of open items.
+tcllib, ImageMagick (`magick`, for `make plots` only), and the IHP SG13G2
+kit in `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that every failure is on the list of open
+items.
 
 Run the whole circuit at tt from power-up and print its results:
 
@@ -107,6 +126,12 @@ ff_cold beside the model's (by hand, outside CI):
 
     make model
     make twotone
+
+Evaluate the technique's expressions against the extracted core at tt, or
+redraw the datasheet's curves from fresh runs:
+
+    make technique
+    make plots
 
 Draw the core (`build/layout/alrim_core.gds`), measure its two layout rules,
 or plot it:
