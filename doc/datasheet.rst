@@ -942,7 +942,7 @@ Curves
 ------
 
 The curves are drawn by ``make plots`` from its own runs, on the extracted
-core with the other cells as schematics, at commit ecbbe78. Gain, S11 and the
+core with the other cells as schematics, at commit 62be431. Gain, S11 and the
 noise figure come from ``signoff sim benches/hand.toml curves --corner
 tt,ss_hot_bcs``, which sweeps 380 to 430 MHz at codes 0, 4, 8, 12 and 15 and
 at the code of highest gain at 403.5 MHz (8 at tt, 12 at ss_hot_bcs). The

@@ -218,8 +218,8 @@ part in it. Its findings and their covering runs:
        code 11 at ss_hot_bcs, 4.2 percent of the output noise power.
      - high
      - The pull-downs keep their 80 ns with the larger units and stay
-       connected; the noise budget was met with them (3.14 dB at
-       ss_hot_bcs on the extracted core). Faster pull-downs were weighed
+       connected; the noise budget was met with them (3.34 dB at
+       ss_hot_bcs on the extracted core, antenna at 290 K). Faster pull-downs were weighed
        for settling and not taken: a scratch sweep with the pull-downs at
        half their length added 0.3 dB of noise figure at ss_hot_bcs.
      - Run now: the per-element noise in ``cal``'s small-signal logs at
