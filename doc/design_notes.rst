@@ -187,6 +187,14 @@ so 7 of the 13 missed the 5-minute aim, and each power-up transient of 7.3 us
 took 305 to 353 s. Mismatch samples of ``cal`` run no small-signal decks and
 finished in 273 to 331 s.
 
+With the model bench, the logic bench, the flow and the two new faults, the
+``.ci/run`` on a clean clone at commit 88e193b took 21 min 39 s with an empty
+HOME, 114 checks passed and none failed, and both configurations ended in
+SIGNOFF PASS. The main configuration's rows took 977 s and its three faults
+299 s, and the core's configuration about a minute. Each calibration
+transient took 285 to 319 s (9 of 13 over the 5-minute aim), each power-up
+transient 299 to 331 s, and the model bench 42 to 48 s a corner.
+
 Second calibration after a new reset
 ------------------------------------
 

@@ -6,8 +6,7 @@ They worked cases by hand at the worst corner and reported nine faults, each
 with its failing case. The plan was fixed for every one of them and no
 requirement was eased. The table keeps each finding, its fix and the run that
 covers it. "Run now" means that a bench of this project prints the figure in
-every ``signoff run``; "not yet" means that the covering run is still to be
-written, and the item stands in ``signoff/pending``.
+every ``signoff run``, and "run by hand" names a make target outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +234,8 @@ part in it. Its findings and their covering runs:
      - The two configurations run side by side in ``make test``, mismatch
        samples of ``cal`` run no small-signal decks, and the circuit fault is
        aimed at a row that runs at tt alone.
-     - The CI time recorded in the design notes.
+     - The CI time recorded in the design notes (21 min 39 s at commit
+       88e193b).
    * - RP4
      - A fault planted in alrim_core's schematic reaches no bench once the
        core is drawn.
