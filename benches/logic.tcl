@@ -23,24 +23,11 @@ proc spit {path text} {
     close $handle
 }
 
+source [file join $root scripts logic.tcl]
+
 proc simulate {name sources} {
     global root dir
-    set image [file join $dir $name.vvp]
-    file delete -force $image
-    set files [lmap source $sources {file join $root $source}]
-
-    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $image {*}$files 2>@1} message]} {
-        puts stderr "logic: iverilog failed on $name\n$message"
-        exit 1
-    }
-    if {$message ne ""} {
-        puts stderr $message
-    }
-    if {![file exists $image]} {
-        puts stderr "logic: iverilog wrote no $image"
-        exit 1
-    }
-
+    set image [compile $root $dir $name $sources]
     set status [catch {exec vvp -n $image 2>@1} log]
     spit [file join $dir $name.log] $log
     if {$status} {

@@ -546,3 +546,13 @@ rows took 840 s and the faults 308 s on 8 cores. The stretch rows of 24 dB of
 gain and 2.5 dB of noise figure were missed, at 21.92 dB and 3.34 dB worst
 (ss_hot_bcs). The design's own items in ``signoff/pending`` are not rows of
 signoff and did not stop the release.
+
+Clock uncertainty in the flow
+-----------------------------
+
+A first constraint file for the stock OpenROAD flow gave the 50 ns clock a
+0.25 ns uncertainty. OpenSTA applies it to hold as well, so the clock-tree
+step inserted 40 hold buffers into a block of about 160 cells at 20 MHz. The
+uncertainty was removed, leaving the 5 percent derate and the flow's 0.1 ns
+hold margin as the only margins, and repair then inserted no hold buffers.
+The hold slack is 0.181 ns at the fast corner.

@@ -2,9 +2,6 @@
 # usage: tclsh scripts/logic.tcl [test] ; writes build/logic/*.vvp for d_cosim
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set out [file join $root build logic]
-file mkdir $out
-
 # ngspice lowers the case of sim_args paths, so every name here stays lower case
 set builds {
     alrim_cal_cosim {src/rtl/alrim_cal_cosim.sv src/rtl/alrim_cal.sv}
@@ -38,21 +35,27 @@ proc compile {root out name sources} {
     return $target
 }
 
-foreach {name sources} $builds {
-    compile $root $out $name $sources
-}
+# run as a script, not when a bench sources it for compile
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set out [file join $root build logic]
+    file mkdir $out
 
-if {[lindex $argv 0] eq "test"} {
-    foreach {name sources} $tests {
-        set image [compile $root $out $name $sources]
-        if {[catch {exec vvp -n $image 2>@1} log]} {
-            puts stderr "logic: $name did not run\n$log"
-            exit 1
-        }
-        puts $log
-        if {![regexp -line {^PASS$} $log]} {
-            puts stderr "logic: $name failed"
-            exit 1
+    foreach {name sources} $builds {
+        compile $root $out $name $sources
+    }
+
+    if {[lindex $argv 0] eq "test"} {
+        foreach {name sources} $tests {
+            set image [compile $root $out $name $sources]
+            if {[catch {exec vvp -n $image 2>@1} log]} {
+                puts stderr "logic: $name did not run\n$log"
+                exit 1
+            }
+            puts $log
+            if {![regexp -line {^PASS$} $log]} {
+                puts stderr "logic: $name failed"
+                exit 1
+            }
         }
     }
 }

@@ -1,45 +1,15 @@
 # parameters of the Verilog-A model from block simulations, and its two-tone figures
 
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
+source [file join [file dirname [file normalize [info script]]] complex.tcl]
 
-namespace eval model {}
+namespace eval model {
+    namespace import ::complex::add ::complex::sub ::complex::mul ::complex::div ::complex::magnitude
+}
 
-# complex numbers as {re im}
+# a complex number from its two parts, each a finite number
 proc model::complex {re im} {
     return [list [measure::number $re "a real part"] [measure::number $im "an imaginary part"]]
-}
-
-proc model::add {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
-}
-
-proc model::sub {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
-}
-
-proc model::mul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc model::div {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set norm [expr {$br * $br + $bi * $bi}]
-    if {$norm == 0} {
-        error "division by a complex zero"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
-}
-
-proc model::magnitude {a} {
-    lassign $a re im
-    return [expr {hypot($re, $im)}]
 }
 
 proc model::db {a} {

@@ -2,6 +2,7 @@
 # the technique's input resistance and noise factor, evaluated on the technique bench's figures beside its simulation
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] complex.tcl]
 
 namespace eval technique {
     variable boltzmann 1.380649e-23
@@ -36,39 +37,6 @@ proc technique::read_figures {path} {
 
 proc technique::value {figures name} {
     measure::figure $figures $name
-}
-
-# complex numbers as {real imaginary}
-proc technique::cadd {a b} {
-    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
-}
-
-proc technique::csub {a b} {
-    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
-}
-
-proc technique::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
-}
-
-proc technique::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set norm [expr {$br*$br + $bi*$bi}]
-    if {$norm == 0} {
-        error "division by a zero complex number"
-    }
-    list [expr {($ar*$br + $ai*$bi)/$norm}] [expr {($ai*$br - $ar*$bi)/$norm}]
-}
-
-proc technique::cinv {a} {
-    cdiv {1.0 0.0} $a
-}
-
-proc technique::cabs2 {a} {
-    expr {[lindex $a 0]**2 + [lindex $a 1]**2}
 }
 
 proc technique::polar {magnitude degrees} {
@@ -109,7 +77,7 @@ proc technique::buffer_admittance {figures frequency} {
     set w [omega $frequency]
     set couple [list 0.0 [expr {-1.0/($w*[value $figures ccouple_pf]*1e-12)}]]
     set load [list [expr {1.0/[value $figures rbuffer_ohm]}] [expr {$w*[value $figures cfollower_ff]*1e-15}]]
-    cinv [cadd $couple [cinv $load]]
+    complex::inverse [complex::add $couple [complex::inverse $load]]
 }
 
 # input resistance of equation (1), then with each term of this design added in turn
@@ -126,17 +94,17 @@ proc technique::input_resistance {figures frequency} {
 
     set published [expr {($rf + $ro)/(1 + ($gmn + $gmp)*$ro)}]
 
-    set gm [cadd [list $gmn 0.0] [cmul [list $gmp 0.0] $coupling]]
+    set gm [complex::add [list $gmn 0.0] [complex::mul [list $gmp 0.0] $coupling]]
     set feedback [list $gf 0.0]
     set load [list $go 0.0]
     set steps [list published $published]
     foreach step {coupling miller buffer output} {
         switch -- $step {
             miller {set feedback [list $gf [expr {$w*[value $figures cgd_ff]*1e-15}]]}
-            buffer {set load [cadd $load [buffer_admittance $figures $frequency]]}
-            output {set load [cadd $load [list 0.0 [expr {$w*[value $figures cout_ff]*1e-15}]]]}
+            buffer {set load [complex::add $load [buffer_admittance $figures $frequency]]}
+            output {set load [complex::add $load [list 0.0 [expr {$w*[value $figures cout_ff]*1e-15}]]]}
         }
-        set admittance [cdiv [cmul $feedback [cadd $load $gm]] [cadd $load $feedback]]
+        set admittance [complex::div [complex::mul $feedback [complex::add $load $gm]] [complex::add $load $feedback]]
         if {[lindex $admittance 0] <= 0} {
             error "the $step step gives no positive input conductance"
         }
@@ -158,11 +126,11 @@ proc technique::noise_terms {figures} {
     set gate [list [expr {[value $figures ygate_re_ms]*1e-3}] [expr {[value $figures ygate_im_ms]*1e-3}]]
     set forward [list [expr {[value $figures y21_re_ms]*1e-3}] [expr {[value $figures y21_im_ms]*1e-3}]]
     set emf [list [expr {[value $figures yemf_re_ms]*1e-3}] [expr {[value $figures yemf_im_ms]*1e-3}]]
-    set through [cabs2 [cmul $forward $emf]]
+    set through [complex::squared [complex::mul $forward $emf]]
 
     # a current into the output node, and one from the gate to the output, referred to the antenna
-    set at_output [expr {[cabs2 $gate]/$through}]
-    set across_feedback [expr {[cabs2 [cadd $gate $forward]]/$through}]
+    set at_output [expr {[complex::squared $gate]/$through}]
+    set across_feedback [expr {[complex::squared [complex::add $gate $forward]]/$through}]
 
     set terms [dict create]
     dict set terms coil [list [expr {$hot*[value $figures rcoil_ohm]/$rs}] [value $figures f_coil]]
@@ -175,12 +143,12 @@ proc technique::noise_terms {figures} {
     # the load resistor drives the follower's gate straight and the output node through the coupling capacitor
     set couple [list 0.0 [expr {-1.0/($w*[value $figures ccouple_pf]*1e-12)}]]
     set rload [value $figures rbuffer_ohm]
-    set follower_gate [cinv [list [expr {1.0/$rload}] [expr {$w*[value $figures cfollower_ff]*1e-15}]]]
+    set follower_gate [complex::inverse [list [expr {1.0/$rload}] [expr {$w*[value $figures cfollower_ff]*1e-15}]]]
     set core [list [value $figures zcore_re_ohm] [value $figures zcore_im_ohm]]
-    set beside [cadd $couple $core]
-    set node [cdiv [cmul $follower_gate $beside] [cadd $follower_gate $beside]]
+    set beside [complex::add $couple $core]
+    set node [complex::div [complex::mul $follower_gate $beside] [complex::add $follower_gate $beside]]
     set gain2 [expr {[value $figures follower_gate]**2}]
-    dict set terms buffer_load [list [expr {$hot*[cabs2 $node]/($rload*$rs*$gain2)}] [value $figures f_buffer_load]]
+    dict set terms buffer_load [list [expr {$hot*[complex::squared $node]/($rload*$rs*$gain2)}] [value $figures f_buffer_load]]
 
     # follower and sink drain noise, as a voltage at the follower's gate
     set gmf [expr {[value $figures gmf_ms]*1e-3}]
