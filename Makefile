@@ -45,7 +45,7 @@ tt: all
 
 # the crossings of the corners and the schematic's own figures, run by hand for the design notes and the datasheet
 crossings: all
-	signoff sim benches/crossings.toml cal stab detector comparator --corner ff_hot_low,ff_hot_low_wcs,ss_cold_bcs,sf_typ,fs_typ --samples 0 -j 8 --out build/crossings
+	signoff sim benches/crossings.toml cal stab bank current detector comparator --corner ff_hot_low,ff_hot_low_wcs,ss_cold_bcs,sf_typ,fs_typ --samples 0 -j 8 --out build/crossings
 
 schematic: all
 	signoff sim signoff/alrim.toml cal system stab --schematic --samples 0 -j 8 --out build/schematic

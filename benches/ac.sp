@@ -9,6 +9,7 @@ vsrc src 0 dc 0 ac 2
 rsrc src ant 50 noisy=0
 lext ant coil 109n
 rext coil rf_in 9.2
+.include $ROOT/benches/pad.inc
 
 * supplies, reference and bank code
 .include $ROOT/benches/static_code.inc

@@ -140,6 +140,7 @@ show detector_mv_per_db $slope
 show tone_gain_db $tone_gain
 show done_us [expr {([measure::figure $transient t_done] - 90e-9) * 1e6}]
 show best_swept_code [measure::best $gains]
+show code_error [expr {abs($chosen - [measure::best $gains])}]
 show strobe_det_error_mv [measure::worst $strobe_errors]
 show track_hold_error_mv [measure::worst $track_errors]
 show tracked_codes [llength $tracked_codes]
@@ -177,10 +178,15 @@ show gain_uncal_db [measure::figure $at_reset gain_db]
 show s11_uncal_db [measure::figure $at_reset s11_db]
 show nf_uncal_db [measure::figure $at_reset nf]
 set small_gains {}
+set codes_meeting 0
 for {set code 0} {$code < 16} {incr code} {
     set figures [dict get $small $code]
     lappend small_gains [measure::figure $figures gain_db]
+    if {[measure::figure $figures s11_db] <= -10} {
+        incr codes_meeting
+    }
     show ac_gain${code}_db [measure::figure $figures gain_db]
     show ac_s11_${code}_db [measure::figure $figures s11_db]
 }
 show best_ac_code [measure::best $small_gains]
+show codes_meeting_s11 $codes_meeting

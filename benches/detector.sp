@@ -24,7 +24,8 @@ xtrack track track_buffer vddd 0 sg13g2_buf_2
 * the bias block itself, fed the bench reference
 iref_bench vdd_load iref 10u
 rref_bench vdd_load iref 10meg
-xbias iref cal_en vbp vbn ib ib_better ib_worse vdd_load 0 alrim_bias
+* no core here, so the replica servo's inputs are grounded
+xbias iref cal_en 0 0 0 vbp vbn ib ib_better ib_worse vdd_load 0 alrim_bias
 
 xdetector in det cal_en ib vdd 0 alrim_detector
 xtrackhold det track hold vdd_hold 0 alrim_trackhold

@@ -9,9 +9,11 @@ vsrc src 0 sin(0 20m 403.5e6)
 rsrc src ant 50
 lext ant coil 109n
 rext coil rf_in 9.2
+.include $ROOT/benches/pad.inc
 
-* bench reference, clock, and reset released 100 ns after 90 percent, pulsed again at reset_again
-iref vdd iref_pin 10u
+* reference ramped with the supply, as the microcontroller's is, then the clock, and reset
+* released 100 ns after 90 percent, pulsed again at reset_again
+iref vdd iref_pin pwl(0 0 100n 10u)
 rref vdd iref_pin 10meg
 vclk clk_src 0 pulse(0 {vddd} 0 200p 200p 24.8n 50n)
 rclk clk_src clk 50

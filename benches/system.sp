@@ -9,7 +9,7 @@
 .option reltol=1e-3 method=trap
 
 .control
-save v(rf_out) v(done) v(code3) v(code2) v(code1) v(code0) i(vdd) v(xdut.xlna.xcore.gp) v(xdut.xlna.vbp) v(xdut.xlna.out) v(vdd) @n.xdut.xlna.xbuffer.xmf.nsg13_lv_nmos[ids]
+save v(rf_out) v(done) v(code3) v(code2) v(code1) v(code0) i(vdd) v(xdut.xlna.xcore.gp) v(xdut.xlna.vbp) v(xdut.xlna.vbn) v(xdut.xlna.out) v(vdd) @n.xdut.xlna.xbuffer.xmf.nsg13_lv_nmos[ids] @n.xdut.xlna.xbuffer.xms.nsg13_lv_nmos[ids]
 tran 100p 7.3u 0 100p
 
 * first calibration
@@ -43,24 +43,60 @@ meas tran follower_min min @n.xdut.xlna.xbuffer.xmf.nsg13_lv_nmos[ids] from=3.5u
 let follower_min_ua = follower_min*1e6
 print follower_min_ua
 
-* core bias settled: pmos gate within 1 mV of its final value, 2 percent of the core current at gm/id 20
+* bias settled: pmos gate within 1 mV of vbp's final offset (2 percent of the core current at gm/id 20),
+* vbp and vbn within 1 mV and the follower's sink current within 2 percent of their final values
+* The sink is watched, not the follower, whose current moves with the tone and the detector's load.
 * The search stops at the first step of the sweep (1.15 us), because each bank edge after it couples into
 * the pmos gate through its coupling capacitor as signal, not as a bias error. A bias still unsettled
 * there reads 1010 ns or more, over the row.
 meas tran gp_final avg v(xdut.xlna.xcore.gp) from=3.5u to=3.65u
 meas tran vbp_final avg v(xdut.xlna.vbp) from=3.5u to=3.65u
+meas tran vbn_final avg v(xdut.xlna.vbn) from=3.5u to=3.65u
+meas tran sink_final avg @n.xdut.xlna.xbuffer.xms.nsg13_lv_nmos[ids] from=3.5u to=3.65u
 let gate_error = v(xdut.xlna.xcore.gp) - v(xdut.xlna.vbp) - gp_final + vbp_final
-let settled_at = 90n
+let vbp_error = v(xdut.xlna.vbp) - vbp_final
+let vbn_error = v(xdut.xlna.vbn) - vbn_final
+let sink_error = @n.xdut.xlna.xbuffer.xms.nsg13_lv_nmos[ids]/sink_final - 1
+let core_at = 90n
+let vbp_at = 90n
+let vbn_at = 90n
+let sink_at = 90n
 let window = 90n
 while window < 1.14u
   let window_end = window + 9.913n
   meas tran error_avg avg gate_error from=$&window to=$&window_end
   if abs(error_avg) gt 1m
-    let settled_at = window_end
+    let core_at = window_end
+  end
+  meas tran error_avg avg vbp_error from=$&window to=$&window_end
+  if abs(error_avg) gt 1m
+    let vbp_at = window_end
+  end
+  meas tran error_avg avg vbn_error from=$&window to=$&window_end
+  if abs(error_avg) gt 1m
+    let vbn_at = window_end
+  end
+  meas tran error_avg avg sink_error from=$&window to=$&window_end
+  if abs(error_avg) gt 20m
+    let sink_at = window_end
   end
   let window = window + 20n
 end
-let startup_ns = (settled_at - 90n)*1e9
+let startup_core_ns = (core_at - 90n)*1e9
+let startup_vbp_ns = (vbp_at - 90n)*1e9
+let startup_vbn_ns = (vbn_at - 90n)*1e9
+let startup_sink_ns = (sink_at - 90n)*1e9
+print startup_core_ns startup_vbp_ns startup_vbn_ns startup_sink_ns
+let startup_ns = startup_core_ns
+if startup_vbp_ns gt startup_ns
+  let startup_ns = startup_vbp_ns
+end
+if startup_vbn_ns gt startup_ns
+  let startup_ns = startup_vbn_ns
+end
+if startup_sink_ns gt startup_ns
+  let startup_ns = startup_sink_ns
+end
 print startup_ns
 
 * second calibration after a new reset

@@ -11,16 +11,17 @@ vsrc src 0 dc 0 ac {vemf}
 rsrc src ant {rant} noisy=0
 lext ant coil 109n
 rext coil rf_in {rcoil}
+.include $ROOT/benches/pad.inc
 
 * supplies, reference and bank code
 .include $ROOT/benches/static_code.inc
 
 * core with its output, feedback port and supply sensed apart
-xcore rf_in drain fb b3 b2 b1 b0 fast vbp vdd_core 0 alrim_core
+xcore rf_in drain fb b3 b2 b1 b0 fast vbp rep vdd_core 0 alrim_core
 vdrain drain out 0
 vfb out fb 0
 vcore vdd vdd_core 0
-xbias iref_pin cal_en vbp vbn ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_bias
+xbias iref_pin cal_en fast out rep vbp vbn ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_bias
 vbuffer out buffer_in 0
 xbuffer buffer_in rf_out vbn vdd 0 alrim_buffer
 cload rf_out 0 200f

@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval bench {
     namespace export slurp spit show
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
 proc bench::slurp {path} {
@@ -34,7 +35,11 @@ proc bench::folder {bench} {
 # one ngspice run in the run folder, where a model's relative paths and the logic's link resolve;
 # stderr is kept apart, since a message there can land in the middle of a printed number
 proc bench::simulate {bench dir name deck} {
+    global env
     spit [file join $dir $name.sp] $deck
+
+    # the shared includes name the project's root as decks do
+    set env(ROOT) $bench::root
     set here [pwd]
     cd $dir
     set status [catch {exec stdbuf -oL ngspice -b $name.sp > $name.log 2> $name.err} message]
@@ -60,8 +65,9 @@ proc bench::receive_path {root code} {
 rsrc emf ant 50
 lext ant coil 109n
 rext coil rf_in 9.2
-xcore rf_in out out b3 b2 b1 b0 fast vbp vdd 0 alrim_core
-xbias iref_pin cal_en vbp vbn ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_bias
+.include "@root@/benches/pad.inc"
+xcore rf_in out out b3 b2 b1 b0 fast vbp rep vdd 0 alrim_core
+xbias iref_pin cal_en fast out rep vbp vbn ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_bias
 xbuffer out rf_out vbn vdd 0 alrim_buffer
 cload rf_out 0 200f
 xdetector rf_out det cal_en ib_det vdd 0 alrim_detector

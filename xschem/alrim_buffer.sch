@@ -25,12 +25,12 @@ C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=out}
 C {lab_pin.sym} 20 -300 0 0 {name=l8 lab=vss}
 T {wide for gm and low noise} 40 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MS l=2u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MS l=2u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 0 {name=l9 lab=out}
 C {lab_pin.sym} -20 -160 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 20 -130 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -160 0 0 {name=l12 lab=vss}
-T {14 units of the 10 uA diode, about 170 uA at its vds, near twice the peak load current of the tone} 40 -160 0 0 0.2 0.2 {}
+T {20 fingers of the 1 um diode, 200 uA, twice the peak load current of the tone at 24 dB, for iip3 at ss_cold} 40 -160 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 20 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 -10 0 0 {name=l13 lab=gate}
