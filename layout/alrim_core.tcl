@@ -4,7 +4,8 @@
 # l / segments each in one guard ring and joined in series
 set sizes {
     mn     {w 7     l 0.13 nf 20}
-    mp     {w 6.667 l 0.13 nf 30}
+    mp     {w 6.25  l 0.13 nf 32}
+    mpr    {w 6.25  l 0.13 nf 6}
     mfn    {w 4     l 0.13 nf 1}
     mfp    {w 8     l 0.13 nf 1}
     min    {w 0.5   l 0.13 nf 1}
@@ -30,11 +31,28 @@ set sizes {
     unit   {w 12    l 12}
 }
 
-# bank rows, bottom to top, inside the ring of dummies (d)
+# bank rows, bottom to top, inside the ring of dummies (d); the switches run
+# in a channel between the two rows
 set pattern {
     {3 2 3 d 1 3 2 3}
     {3 2 3 1 0 3 2 3}
 }
+
+# Path resistance from the rf_in label through each bit to the inverter's gate
+# contacts, counted by hand at these sizes: every via cut at 9 ohm (TopVia1 and
+# TopVia2 too, whose ITF values are 2.2 and 1.1 ohm), metal at the sheet values
+# of the kit's typical ITF (Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1
+# 0.018, TopMetal2 0.011 ohm a square). Switch fingers and capacitor plates are
+# the devices' own. A bit takes the bus and the gate mesh to its farthest unit
+# at its whole current, its units' own paths in parallel, and the shared lead.
+#   unit: rf_in stub 0.09, bus vias to metal1 4 x 384 cuts 0.09, drain Via1
+#     36 cuts 0.25, pad Via2 to Via4 3 x 126 cuts 0.21, metal 0.06: 0.70 ohm
+#   lead: mesh exit 0.03, TopVia2 2 x 96 cuts 0.19, TopVia1 114 cuts 0.08,
+#     Via4 to Via2 3 x 476 cuts 0.06, Via1 167 cuts 0.05: 0.41 ohm
+#   bit 0: bus 0.18, one unit 0.70, mesh 0.10, lead 0.41: 1.39 ohm
+#   bit 1: bus 0.23, two units 0.35, mesh 0.12, lead 0.41: 1.11 ohm
+#   bit 2: bus 0.32, four units 0.18, mesh 0.34, lead 0.41: 1.25 ohm
+#   bit 3: bus 0.36, eight units 0.09, mesh 0.36, lead 0.41: 1.22 ohm
 
 set root [file normalize [file dirname [info script]]/..]
 set out $root/build/layout
@@ -75,7 +93,7 @@ proc path {layer width points} {
     }
 }
 
-# via stack between two metals (1 to 7) at one point
+# via stack of one cut a level between two metals (1 to 7) at one point
 proc stack {from to x y} {
     for {set level $from} {$level < $to} {incr level} {
         set upper [expr {$level + 1}]
@@ -99,6 +117,35 @@ proc stack {from to x y} {
     }
 }
 
+# via stack of three cuts a level along a horizontal line
+proc landing {from to x y} {
+    for {set level $from} {$level < $to} {incr level} {
+        set upper [expr {$level + 1}]
+        pad m$level $x $y 1.2 0.4
+        pad via$level $x $y 1.1 0.3
+        pad m$upper $x $y 1.2 0.4
+    }
+}
+
+# both metals of a level over a rectangle, with as many cuts as fit; Magic
+# draws the cuts inside the via area with the kit's border, so the metals
+# reach past the cuts by the enclosures the rules ask
+proc vias {level x1 y1 x2 y2} {
+    set upper [expr {$level + 1}]
+    set inset [dict get {1 0.05 2 0.05 3 0.05 4 0.05 5 0.35 6 0.05} $level]
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
+    rect m$level $x1 $y1 $x2 $y2
+    rect m$upper $x1 $y1 $x2 $y2
+    rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
+# substrate tie along a line, with its own metal1
+proc ptap {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect psc [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
+    rect m1 [expr {$x1 + 0.05}] [expr {$y - 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.15}]
+}
+
 proc port_label {name layer x y} {
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     label $name c $layer
@@ -106,11 +153,11 @@ proc port_label {name layer x y} {
 }
 
 # make a device and place its origin at x y; returns the cell name
-proc device {generator parameters x y} {
+proc device {generator parameters x y {orientation {}}} {
     set cell [magic::gencell_makecell sg13g2::$generator {*}$parameters]
     load alrim_core
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x] [grid $y]
+    getcell $cell {*}$orientation child 0 0 parent [grid $x] [grid $y]
     return $cell
 }
 
@@ -195,174 +242,273 @@ proc lead {end length} {
     return [list $x $far]
 }
 
+proc ring_of {cell x y} {
+    # guard ring centre lines: left bottom right top
+    lassign [pin $cell B $x $y] bx by
+    load $cell
+    select top cell
+    lassign [box values] llx lly urx ury
+    load alrim_core
+    set inset [expr {$by - ($lly + $y)}]
+    return [list [expr {$llx + $x + $inset}] $by [expr {$urx + $x - $inset}] [expr {$ury + $y - $inset}]]
+}
+
 load alrim_core
 
-# unit capacitor array, unit (i, j) centred at (i * pitch_x, j * pitch_y)
-# gate on the top plates (the first cap_cmim terminal), mids on the bottom plates
+# ---------------------------------------------------------------------------
+# bank: units on a grid of columns, a ring of dummies round the two pattern
+# rows, and a channel between the rows that holds each unit's own switch
+# ---------------------------------------------------------------------------
+
+if {[llength $pattern] != 2} {error "the bank's channel needs two pattern rows"}
 set unit_w [size unit w]
 set unit_l [size unit l]
 set pitch_x [expr {$unit_w + 3.0}]
 set pitch_y [expr {$unit_l + 3.0}]
+# the generator's bottom plate (metal5) reaches 0.6 um past the MIM, its
+# top-plate metal (topmetal1) stops 0.2 um inside it
+set plate_x [expr {$unit_w / 2.0 + 0.6}]
+set plate_y [expr {$unit_l / 2.0 + 0.6}]
+set top_x [expr {$unit_w / 2.0 - 0.2}]
+set top_y [expr {$unit_l / 2.0 - 0.2}]
 set columns [expr {[llength [lindex $pattern 0]] + 2}]
-set rows [expr {[llength $pattern] + 2}]
 set last_column [expr {$columns - 1}]
-set last_row [expr {$rows - 1}]
 
+# each unit gets an equal share of its bit's switch fingers
+set part_nf {}
 foreach bit {0 1 2 3} {
     set count [llength [lsearch -all [join $pattern] $bit]]
     if {$count != 1 << $bit} {error "bank pattern holds $count units of bit $bit"}
+    set nf [size ms$bit nf]
+    if {$nf % $count || $nf < 2 * $count} {error "ms$bit has $nf fingers for $count units"}
+    dict set part_nf $bit [expr {$nf / $count}]
 }
+
+# switch of one unit: drains (even stripes) are the middle node on metal2,
+# sources (odd stripes) reach rf_in on metal1, gate contacts at the unit's end
+set part_cell {}
+set part_half 0
+foreach bit {0 1 2 3} {
+    set parameters [list w [size ms$bit w] l [size ms$bit l] nf [dict get $part_nf $bit] \
+        conn_gates 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 100 viagate 0]
+    lassign [extent sg13_lv_nmos $parameters] cell bbox
+    dict set part_cell $bit [list $cell $parameters]
+    set part_half [expr {max($part_half, -[lindex $bbox 1], [lindex $bbox 3])}]
+}
+# channel offsets from a switch's origin (its centre), along its fingers:
+# the bus edge clears the drain metal by 0.2 um, the middle node's pad starts
+# past the gate contacts, and a substrate tie runs under that pad
+set bus_half 3.0
+set bus_gap [expr {$part_half + 0.075}]
+set pad_start [expr {$part_half + 0.275}]
+set pad_height 3.0
+set tie_offset [expr {$part_half + 0.75}]
+set half_channel [expr {$bus_half + $bus_gap + $pad_start + $pad_height}]
+
+# rows: 0 and 3 dummies, 1 and 2 the pattern, the channel between 1 and 2
+set row_y [list 0.0 $pitch_y]
+lappend row_y [expr {$pitch_y + 2.0 * ($plate_y + $half_channel)}]
+lappend row_y [expr {[lindex $row_y 2] + $pitch_y}]
+set channel_y [expr {$pitch_y + $plate_y + $half_channel}]
+proc column_x {i} {return [expr {$i * $::pitch_x}]}
+proc row_y {j} {return [lindex $::row_y $j]}
 
 set role {}
 for {set i 0} {$i < $columns} {incr i} {
-    for {set j 0} {$j < $rows} {incr j} {
+    for {set j 0} {$j < 4} {incr j} {
         set kind d
-        if {$i > 0 && $i < $last_column && $j > 0 && $j < $last_row} {
+        if {$i > 0 && $i < $last_column && ($j == 1 || $j == 2)} {
             set kind [lindex $pattern [expr {$j - 1}] [expr {$i - 1}]]
         }
         dict set role $i,$j $kind
-        device cap_cmim [list w $unit_w l $unit_l] [expr {$i * $pitch_x}] [expr {$j * $pitch_y}]
+        device cap_cmim [list w $unit_w l $unit_l] [column_x $i] [row_y $j]
     }
 }
+proc active {i j} {return [expr {[dict get $::role $i,$j] ne "d"}]}
 
-# gate: every top plate joined on metal6
-for {set i 0} {$i < $columns} {incr i} {
-    wire m6 2.0 [expr {$i * $pitch_x}] 0 [expr {$i * $pitch_x}] [expr {$last_row * $pitch_y}]
-}
-for {set j 0} {$j < $rows} {incr j} {
-    wire m6 2.0 0 [expr {$j * $pitch_y}] [expr {$last_column * $pitch_x}] [expr {$j * $pitch_y}]
-}
+set bank_left [expr {-$plate_x}]
+set bank_right [expr {[column_x $last_column] + $plate_x}]
+set bank_bottom [expr {-$plate_y}]
+set bank_top [expr {[row_y 3] + $plate_y}]
 
-# dummies: bottom plates joined round the ring and tied up to the gate between units
+# dummies: both plates on vss, bottom plates joined on metal5 and top plates
+# on topmetal1 round the ring, the two tied at each link; the channel leaves
+# the ring open on the right for rf_in and the gate
 proc dummy_link {i1 j1 i2 j2} {
-    set x1 [expr {$i1 * $::pitch_x}]
-    set y1 [expr {$j1 * $::pitch_y}]
-    set x2 [expr {$i2 * $::pitch_x}]
-    set y2 [expr {$j2 * $::pitch_y}]
+    set x1 [column_x $i1]
+    set y1 [row_y $j1]
+    set x2 [column_x $i2]
+    set y2 [row_y $j2]
     wire m5 2.0 $x1 $y1 $x2 $y2
-    stack 5 6 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+    wire m6 2.0 $x1 $y1 $x2 $y2
+    set xm [expr {($x1 + $x2) / 2.0}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    if {$j1 != $j2 && abs($y2 - $y1) > $::pitch_y} {
+        # across the channel: tie where the gap between plates is
+        set ym [expr {min($y1, $y2) + $::plate_y + 1.0}]
+    }
+    stack 5 6 $xm $ym
 }
 for {set i 0} {$i < $last_column} {incr i} {
     dummy_link $i 0 [expr {$i + 1}] 0
-    dummy_link $i $last_row [expr {$i + 1}] $last_row
+    dummy_link $i 3 [expr {$i + 1}] 3
 }
-for {set j 0} {$j < $last_row} {incr j} {
+foreach j {0 1 2} {
     dummy_link 0 $j 0 [expr {$j + 1}]
-    dummy_link $last_column $j $last_column [expr {$j + 1}]
 }
+dummy_link $last_column 0 $last_column 1
+dummy_link $last_column 2 $last_column 3
 dict for {place kind} $role {
     lassign [split $place ,] i j
-    if {$kind ne "d" || $i == 0 || $j == 0 || $i == $last_column || $j == $last_row} continue
-    if {$j <= $rows / 2} {
-        dummy_link $i $j $i [expr {$j - 1}]
-    } else {
-        dummy_link $i $j $i [expr {$j + 1}]
-    }
+    if {$kind ne "d" || $i == 0 || $i == $last_column || $j == 0 || $j == 3} continue
+    dummy_link $i $j $i [expr {$j == 1 ? 0 : 3}]
 }
 
-set bank_left [expr {-$unit_w / 2.0 - 0.6}]
-set bank_right [expr {$last_column * $pitch_x + $unit_w / 2.0 + 0.6}]
-set bank_bottom [expr {-$unit_l / 2.0 - 0.6}]
-set bank_top [expr {$last_row * $pitch_y + $unit_l / 2.0 + 0.6}]
-
-# bit switches: extents first, they set the pitch of the bus lines above the array
-set switch_extra {conn_gates 1 viasrc 0 guard 1 topc 1 botc 0 set_y_to_guard 1.4}
-set switch_half 0
-foreach bit {0 1 2 3} {
-    set parameters [list w [size ms$bit w] l [size ms$bit l] nf [size ms$bit nf] {*}$switch_extra]
-    lassign [extent sg13_lv_nmos $parameters] cell bbox
-    set switch_cell($bit) $cell
-    set switch_bbox($bit) $bbox
-    set switch_half [expr {max($switch_half, -[lindex $bbox 0], [lindex $bbox 2])}]
-}
-set switch_height [expr {[lindex $switch_bbox(0) 3] - [lindex $switch_bbox(0) 1]}]
-set bus_pitch [expr {max($switch_height + 1.0, 4.0)}]
-set bus_base [expr {$bank_top + 1.5}]
-set source_stack [expr {$bank_left - 1.5}]
-set switch_x [expr {$source_stack - 1.4 - $switch_half}]
-set drain_stack [expr {$switch_x - $switch_half - 2.0}]
-
-foreach bit {0 1 2 3} {
-    set cell $switch_cell($bit)
-    set bus_y [expr {$bus_base + $bit * $bus_pitch}]
-    set bus_y_of($bit) $bus_y
-
-    # origin such that the source bar lies on the bus line
-    if {[size ms$bit nf] == 1} {
-        set first D
-    } else {
-        set first D0
-    }
-    set diffusion_y [lindex [pin $cell $first 0 0] 1]
-    set diffusion_bottom [expr {$diffusion_y - [size ms$bit w] / 2.0}]
-    set origin_y [expr {$bus_y - $diffusion_bottom + 0.5}]
-    device sg13_lv_nmos [list w [size ms$bit w] l [size ms$bit l] nf [size ms$bit nf] {*}$switch_extra] \
-        $switch_x $origin_y
-
-    set nf [size ms$bit nf]
-    if {$nf == 1} {
-        set drains [list [lindex [pin $cell D $switch_x $origin_y] 0]]
-        set sources [list [lindex [pin $cell S $switch_x $origin_y] 0]]
-    } else {
-        set x0 [lindex [pin $cell D0 $switch_x $origin_y] 0]
-        set step [expr {[lindex [pin $cell S1 $switch_x $origin_y] 0] - $x0}]
-        set drains {}
-        set sources {}
-        for {set k 0} {$k <= $nf} {incr k} {
-            if {$k % 2 == 0} {
-                lappend drains [expr {$x0 + $k * $step}]
-            } else {
-                lappend sources [expr {$x0 + $k * $step}]
-            }
+# gate: the units' top plates joined on topmetal1 along each row, across the
+# channel between columns whose four units are all active, and over the last
+# column of units, whence it leaves through the ring's opening
+for {set j 1} {$j <= 2} {incr j} {
+    for {set i 1} {$i < $last_column - 1} {incr i} {
+        if {[active $i $j] && [active [expr {$i + 1}] $j]} {
+            rect m6 [expr {[column_x $i] + $top_x}] [expr {[row_y $j] - $top_y}] \
+                [expr {[column_x [expr {$i + 1}]] - $top_x}] [expr {[row_y $j] + $top_y}]
         }
     }
-    set gate_y [lindex [pin $cell G $switch_x $origin_y] 1]
-    set middle_y [expr {$diffusion_y + $origin_y}]
-    set ring_left [expr {$switch_x + [lindex $switch_bbox($bit) 0]}]
-
-    # sources down to a metal2 bar on the bus line
-    foreach x $sources {
-        rect m1 [expr {$x - 0.08}] $middle_y [expr {$x + 0.08}] $bus_y
-        stack 1 2 $x $bus_y
+}
+for {set i 1} {$i < $last_column - 1} {incr i} {
+    set k [expr {$i + 1}]
+    if {[active $i 1] && [active $k 1] && [active $i 2] && [active $k 2]} {
+        rect m6 [expr {[column_x $i] + $top_x}] [expr {[row_y 1] - $top_y}] \
+            [expr {[column_x $k] - $top_x}] [expr {[row_y 2] + $top_y}]
     }
-    wire m2 0.4 [lindex $sources 0] $bus_y $source_stack $bus_y
-    stack 2 3 $source_stack $bus_y
+}
+set exit_column [expr {$last_column - 1}]
+if {![active $exit_column 1] || ![active $exit_column 2]} {error "the gate leaves over a column of units"}
+# the last column's plates joined across the channel, 1.7 um clear of the
+# ring's top-plate metal; the exit to the capacitors leaves from there
+set exit_x [expr {[column_x $exit_column] - $top_x}]
+set descent_right [expr {[column_x $last_column] - $top_x - 1.7}]
+rect m6 $exit_x [expr {[row_y 1] - $top_y}] $descent_right [expr {[row_y 2] + $top_y}]
+set exit_low [expr {[row_y 1] + $top_y + 1.7}]
+set exit_high [expr {[row_y 2] - $top_y - 1.7}]
 
-    # drains to a metal2 bar across the middle, out to rf_in
-    wire m2 0.4 [lindex $drains end] $middle_y $drain_stack $middle_y
-    stack 2 5 $drain_stack $middle_y
-    set drain_y($bit) $middle_y
+# line slots across a switch body, in its own coordinates along the fingers:
+# gate lines on metal3 toward the bus, middle-node lines on metal4 beyond
+proc gate_slot {bit} {return [expr {-$::part_half + 0.9 + 0.7 * $bit}]}
+proc mid_slot {bit} {return [expr {-$::part_half + 0.9 + 0.7 * (4 + $bit) + 0.3}]}
+if {[mid_slot 3] + 0.5 > $pad_start} {error "the switch is too short for its lines"}
 
-    # gates on metal2 along the contact row, out to metal3
-    set gates_right [expr {[lindex [lsort -real [concat $drains $sources]] end] + 0.3}]
-    rect m2 $gates_right [expr {$gate_y - 0.145}] [expr {$ring_left - 0.9}] [expr {$gate_y + 0.145}]
-    stack 2 3 [expr {$ring_left - 0.9}] $gate_y
-    set gate_track($bit) $gate_y
+# switch rows, side +1 for row 2 above the channel, -1 (flipped) for row 1;
+# each row has a substrate tie under its pads, tied to the dummies' metal5
+# where the ring crosses the channel, and its lines run out to the left
+set join_x [expr {$bank_left - 2.0}]
+set join_pitch 1.6
+set bus_left [expr {[column_x 1] - 2.0}]
+set line_end {}
+foreach j {1 2} {
+    set side [expr {$j == 2 ? 1 : -1}]
+    set origin_y [expr {$channel_y + $side * ($bus_half + $bus_gap)}]
+    set orientation [expr {$side > 0 ? {} : {v}}]
+    set tie_y [expr {$origin_y + $side * $tie_offset}]
+    ptap [expr {$bank_left - 0.5}] [expr {[column_x $last_column] - $plate_x - 0.5}] $tie_y
+    stack 1 5 [column_x 0] $tie_y
+    for {set i 1} {$i < $last_column} {incr i} {
+        set bit [dict get $role $i,$j]
+        if {$bit eq "d"} continue
+        lassign [dict get $part_cell $bit] cell parameters
+        set x [column_x $i]
+        device sg13_lv_nmos $parameters $x $origin_y $orientation
+        set nf [dict get $part_nf $bit]
+        set d0 [lindex [pin $cell D0 0 0] 0]
+        set step [expr {[lindex [pin $cell S1 0 0] 0] - $d0}]
+        set gate_y [lindex [pin $cell G 0 0] 1]
+        # sources: metal1 straight into the bus
+        for {set k 1} {$k < $nf + 1} {incr k 2} {
+            set sx [expr {$x + $d0 + $k * $step}]
+            rect m1 [expr {$sx - 0.13}] [expr {$origin_y - $side * ($part_half - 0.25 - 0.05)}] \
+                [expr {$sx + 0.13}] [expr {$origin_y - $side * ($part_half - 0.05)}]
+        }
+        # drains: metal2 over the gate contacts into the pad, vias to metal5
+        set first [expr {$x + $d0 - 0.1}]
+        set pad_left [expr {$x - $plate_x + 1.6}]
+        set pad_right [expr {$x + $plate_x - 1.6}]
+        set near [expr {$origin_y + $side * ($part_half - 0.6)}]
+        set pad_low [expr {$origin_y + $side * $pad_start}]
+        set pad_high [expr {$origin_y + $side * ($pad_start + $pad_height)}]
+        rect m2 $first $near $pad_right $pad_low
+        foreach level {2 3 4} {
+            vias $level $pad_left $pad_low $pad_right $pad_high
+        }
+        # gate: out past the first drain on metal1, down to its line on metal2
+        set via_x [expr {$first - 0.6}]
+        set via_y [expr {$origin_y + $side * $gate_y}]
+        rect m1 [expr {$via_x}] [expr {$via_y - 0.08}] [expr {$x + $d0 + 0.15}] [expr {$via_y + 0.08}]
+        stack 1 2 $via_x $via_y
+        set line_y [expr {$origin_y + $side * [gate_slot $bit]}]
+        wire m2 0.3 $via_x $via_y $via_x $line_y
+        stack 2 3 $via_x $line_y
+        dict set line_end $j,g$bit $via_x
+        # middle node: metal5 from the pad down to its line on metal4
+        set mid_x [expr {$x + $d0 + $nf * $step + 1.0}]
+        set line_y [expr {$origin_y + $side * [mid_slot $bit]}]
+        wire m5 0.5 $mid_x $line_y $mid_x [expr {$pad_low + $side * 0.3}]
+        landing 4 5 $mid_x $line_y
+        dict set line_end $j,m$bit $mid_x
+    }
+    foreach bit {0 1 2 3} {
+        if {[dict exists $line_end $j,g$bit]} {
+            wire m3 0.3 $join_x [expr {$origin_y + $side * [gate_slot $bit]}] \
+                [dict get $line_end $j,g$bit] [expr {$origin_y + $side * [gate_slot $bit]}]
+            wire m4 0.3 $join_x [expr {$origin_y + $side * [mid_slot $bit]}] \
+                [dict get $line_end $j,m$bit] [expr {$origin_y + $side * [mid_slot $bit]}]
+        }
+    }
+    dict set origin_of $j $origin_y
 }
 
-# mid lines: a metal5 tab above every unit, metal4 up to its bit's bus on metal3
-set line_offsets {2.0 -2.0}
-foreach bit {0 1 2 3} {set bus_end($bit) $source_stack}
-dict for {place kind} $role {
-    if {$kind eq "d"} continue
-    lassign [split $place ,] i j
-    set x [expr {$i * $pitch_x + [lindex $line_offsets [expr {$j - 1}]]}]
-    set edge [expr {$j * $pitch_y + $unit_l / 2.0}]
-    rect m5 [expr {$x - 0.41}] $edge [expr {$x + 0.41}] [expr {$edge + 1.5}]
-    stack 4 5 $x [expr {$edge + 1.09}]
-    wire m4 0.6 $x [expr {$edge + 1.09}] $x $bus_y_of($kind)
-    stack 3 4 $x $bus_y_of($kind)
-    set bus_end($kind) [expr {max($bus_end($kind), $x)}]
-}
+# the lower row's lines join the upper row's at the bank's left edge
 foreach bit {0 1 2 3} {
-    wire m3 0.6 $source_stack $bus_y_of($bit) $bus_end($bit) $bus_y_of($bit)
+    if {![dict exists $line_end 1,g$bit]} continue
+    set x [expr {$join_x - $join_pitch * $bit}]
+    foreach {kind slot layers} {g gate_slot {2 3} m mid_slot {4 5}} {
+        set low [expr {[dict get $origin_of 1] - [$slot $bit]}]
+        set high [expr {[dict get $origin_of 2] + [$slot $bit]}]
+        lassign $layers from to
+        set layer [expr {$kind eq "g" ? "m2" : "m5"}]
+        set line [expr {$kind eq "g" ? "m3" : "m4"}]
+        wire $line 0.3 $x $low $join_x $low
+        wire $line 0.3 $x $high $join_x $high
+        wire $layer 0.4 $x $low $x $high
+        if {$kind eq "g"} {
+            stack $from $to $x $low
+            stack $from $to $x $high
+        } else {
+            landing $from $to $x $low
+            landing $from $to $x $high
+        }
+    }
 }
 
-# pull-downs, gate resistors and the rf_in pull-down left of the switches
-set field_top [expr {$bus_base - 2.0}]
-set field_right [expr {$drain_stack - 4.0}]
+# rf_in bus along the channel on metal1 to metal5, vias along its length
+set bus_right [expr {[column_x $last_column] + $plate_x + 2.0}]
+set bus_low [expr {$channel_y - $bus_half}]
+set bus_high [expr {$channel_y + $bus_half}]
+rect m1 $bus_left [expr {$bus_low - 0.125}] [column_x $last_column] [expr {$bus_high + 0.125}]
+foreach level {1 2 3 4} {
+    vias $level $bus_left $bus_low [column_x $last_column] $bus_high
+}
+rect m5 $bus_left $bus_low $bus_right $bus_high
+port_label rf_in m2 [expr {[column_x $last_column] - 1.0}] $channel_y
+
+# ---------------------------------------------------------------------------
+# pull-downs, gate resistors and the rf_in pull-down left of the bank, their
+# tracks the upper row's lines carried on
+# ---------------------------------------------------------------------------
+set upper [dict get $origin_of 2]
+set field_top [expr {$channel_y - 1.75}]
+set field_right [expr {$join_x - $join_pitch * 3 - 2.0}]
 set x $field_right
-set field_ring_y {}
+set track_left $x
 foreach device {rpd rd0 rd1 rd2 rd3 rg0 rg1 rg2 rg3} {
     set parameters [resistor_parameters $device]
     lassign [extent rhigh $parameters] cell bbox
@@ -373,39 +519,48 @@ foreach device {rpd rd0 rd1 rd2 rd3 rg0 rg1 rg2 rg3} {
     set ring_bottom [lindex [pin $cell B $origin_x $origin_y] 1]
     set ring_top [expr {2 * $origin_y - $ring_bottom}]
     lassign [chain $cell [size $device segments] $origin_x $origin_y] end_a end_b
+    lassign $end_a ax ay
     switch -glob $device {
         rpd {
             to_ring $end_b $ring_top $ring_bottom
-            set track $drain_y(0)
-            set target $drain_stack
+            wire m2 0.3 $ax $ay $ax $channel_y
+            landing 1 2 $ax $channel_y
+            wire m1 0.4 $ax $channel_y $bus_left $channel_y
         }
         rd* {
             to_ring $end_b $ring_top $ring_bottom
-            set bit [string index $device end]
-            set track $bus_y_of($bit)
-            set target $source_stack
+            set track [expr {$upper + [mid_slot [string index $device end]]}]
+            wire m2 0.3 $ax $ay $ax $track
+            landing 2 4 $ax $track
         }
         rg* {
             set bit [string index $device end]
             lassign [lead $end_b 1.2] label_x label_y
             port_label b$bit m2 $label_x $label_y
-            set track $gate_track($bit)
-            set target [expr {$switch_x + [lindex $switch_bbox($bit) 0] - 0.9}]
+            set track [expr {$upper + [gate_slot $bit]}]
+            wire m2 0.3 $ax $ay $ax $track
+            stack 2 3 $ax $track
         }
     }
-    lassign $end_a ax ay
-    wire m2 0.3 $ax $ay $ax $track
-    stack 2 3 $ax $track
-    wire m3 0.4 $ax $track $target $track
     set field_ring_y $ring_top
     set field_left [expr {$origin_x + $llx}]
+    set track_left [expr {min($track_left, $ax - 0.3)}]
     set x [expr {$field_left - 1.0}]
 }
+foreach bit {0 1 2 3} {
+    wire m3 0.3 $track_left [expr {$upper + [gate_slot $bit]}] $join_x [expr {$upper + [gate_slot $bit]}]
+    wire m4 0.3 $track_left [expr {$upper + [mid_slot $bit]}] $join_x [expr {$upper + [mid_slot $bit]}]
+}
 
-# field guard rings share one metal1 bar along their top rows
-wire m1 0.3 $field_left $field_ring_y $field_right $field_ring_y
+# field guard rings share one metal1 bar along their top rows, tied to the
+# dummies' metal5 where the ring crosses the channel
+wire m1 0.3 $field_left $field_ring_y [column_x 0] $field_ring_y
+stack 1 5 [column_x 0] $field_ring_y
 
-# series, coupling and shunt capacitors right of the array, gate on their top plates
+# ---------------------------------------------------------------------------
+# series, coupling and shunt capacitors right of the bank, gate on their top
+# plates; rf_in's bus reaches the series capacitor's bottom plate
+# ---------------------------------------------------------------------------
 set cf_w [size cf w]
 set cf_l [size cf l]
 set cc_w [size cc w]
@@ -413,43 +568,81 @@ set cc_l [size cc l]
 set csh_w [size csh w]
 set csh_l [size csh l]
 set cf_x [expr {$bank_right + 1.0 + $cf_w / 2.0 + 0.6}]
-set cf_y [expr {$bank_bottom + $cf_l / 2.0 + 0.6}]
 set cc_x [expr {$cf_x + $cf_w / 2.0 + 2.4 + $cc_w / 2.0}]
-set cc_y [expr {$bank_bottom + $cc_l / 2.0 + 0.6}]
 set csh_x [expr {$cc_x + $cc_w / 2.0 + 2.4 + $csh_w / 2.0}]
-set csh_y [expr {$bank_bottom + $csh_l / 2.0 + 0.6}]
+set cf_y $channel_y
+set cc_y $channel_y
+set csh_y $channel_y
 device cap_cmim [list w $cf_w l $cf_l] $cf_x $cf_y
 device cap_cmim [list w $cc_w l $cc_l] $cc_x $cc_y
 device cap_cmim [list w $csh_w l $csh_l] $csh_x $csh_y
-set caps_top [expr {max($cf_y + $cf_l / 2.0, $cc_y + $cc_l / 2.0) + 0.6}]
-wire m6 2.0 [expr {$last_column * $pitch_x}] 0 $cf_x 0
-wire m6 2.0 $cf_x $cc_y $cc_x $cc_y
+set caps_top [expr {$channel_y + max($cf_l, $cc_l, $csh_l) / 2.0 + 0.6}]
+set cf_top_x [expr {$cf_w / 2.0 - 0.2}]
+set cf_top_y [expr {$cf_y + $cf_l / 2.0 - 0.2}]
+rect m6 $exit_x [expr {max($exit_low, 2.0 * $cf_y - $cf_top_y)}] [expr {$cf_x - $cf_top_x + 1.0}] \
+    [expr {min($exit_high, $cf_top_y)}]
+set bar [expr {min($cf_l, $cc_l, $csh_l) / 2.0 - 1.0}]
+rect m6 $cf_x [expr {$channel_y - $bar}] $csh_x [expr {$channel_y + $bar}]
 
-wire m6 2.0 $cc_x $csh_y $csh_x $csh_y
 set east [expr {$csh_x + $csh_w / 2.0 + 1.8}]
 wire m5 2.0 $csh_x $csh_y $east $csh_y
 stack 4 5 $east $csh_y
 
-# rf_in: wide metal5 from the switch drains round the bottom to the cf bottom plate
-set rf_y [expr {$bank_bottom - 4.0}]
-path m5 3.0 [list $drain_stack $drain_y(3) $drain_stack $rf_y $cf_x $rf_y $cf_x $cf_y]
-port_label rf_in m5 $drain_stack $rf_y
+# ---------------------------------------------------------------------------
+# gate lead: the mesh reaches the inverter's gate only through topmetal2, so
+# that while topmetal1 is etched the NMOS gate sees none of the bank's plates
+# (the kit's rule Ant.b); topvia2 on the series capacitor's plate, a topmetal2
+# jumper over a 1.7 um gap in topmetal1, topvia2 on the NMOS side, then topvia1
+# and via stacks to its gate
+# ---------------------------------------------------------------------------
+set jumper_rows 6
+set jumper_height [expr {$jumper_rows * 1.96 - 1.06 + 1.0 + 0.1}]
+set lead_left [expr {$cf_x - $cf_top_x}]
+set lead_right [expr {$cf_x + $cf_top_x}]
+vias 6 $lead_left [expr {$cf_top_y - $jumper_height}] $lead_right $cf_top_y
+set side_low [expr {$cf_top_y + 1.7}]
+vias 6 $lead_left $side_low $lead_right [expr {$side_low + $jumper_height}]
+rect m7 $lead_left [expr {$cf_top_y - $jumper_height}] $lead_right [expr {$side_low + $jumper_height}]
+set stack_low [expr {$side_low + $jumper_height}]
+set stack_height 3.5
+set stack_high [expr {$stack_low + $stack_height}]
+foreach level {2 3 4 5} {
+    vias $level $lead_left $stack_low $lead_right $stack_high
+}
 
-# inverter: nmos and pmos side by side, gates at the bottom, drains on one strap
+# inverter: nmos over the lead, pmos and its replica side by side in one
+# nwell, gates at the bottom, drains on metal2 straps
+set mn_parameters [list w [size mn w] l [size mn l] nf [size mn nf] conn_gates 1 viasrc 0 guard 0 topc 0 botc 1]
 set inverter_extra {conn_gates 1 viasrc 0 guard 1 topc 0 botc 1 set_y_to_guard 1.0}
-set mn_parameters [list w [size mn w] l [size mn l] nf [size mn nf] {*}$inverter_extra]
 set mp_parameters [list w [size mp w] l [size mp l] nf [size mp nf] {*}$inverter_extra]
+set mpr_parameters [list w [size mpr w] l [size mpr l] nf [size mpr nf] {*}$inverter_extra]
 lassign [extent sg13_lv_nmos $mn_parameters] mn_cell mn_bbox
 lassign [extent sg13_lv_pmos $mp_parameters] mp_cell mp_bbox
-set mp_x [expr {$cc_x - $cc_w / 2.0 + 1.0 - [lindex $mp_bbox 0]}]
-set mn_x [expr {$mp_x + [lindex $mp_bbox 0] - 2.0 - [lindex $mn_bbox 2]}]
-set mn_offset [lindex [pin $mn_cell D0 0 0] 1]
-set mp_offset [lindex [pin $mp_cell D0 0 0] 1]
-set inverter_y [expr {$caps_top + 2.0 - min([lindex $mn_bbox 1] - $mn_offset, [lindex $mp_bbox 1] - $mp_offset)}]
-set mn_y [expr {$inverter_y - $mn_offset}]
-set mp_y [expr {$inverter_y - $mp_offset}]
+lassign [extent sg13_lv_pmos $mpr_parameters] mpr_cell mpr_bbox
+# the nmos sits where its own gate via1 row keeps the 0.29 um spacing of a
+# large via array from the lead's via1
+set mn_gate_y [lindex [pin $mn_cell G 0 0] 1]
+set mn_x [expr {$lead_right - 0.3 - [lindex $mn_bbox 2]}]
+set mn_y [expr {$stack_high - 0.05 - ($mn_gate_y - 0.095 - 0.29)}]
+set inverter_y [expr {$mn_y + [lindex [pin $mn_cell D0 0 0] 1]}]
+set mp_x [expr {max($mn_x + [lindex $mn_bbox 2] + 2.0, $cc_x - $cc_w / 2.0 + 1.0) - [lindex $mp_bbox 0]}]
+set mp_y [expr {$inverter_y - [lindex [pin $mp_cell D0 0 0] 1]}]
+set mpr_x [expr {$mp_x + [lindex $mp_bbox 2] - [lindex $mpr_bbox 0]}]
+set mpr_y [expr {$inverter_y - [lindex [pin $mpr_cell D0 0 0] 1]}]
 device sg13_lv_nmos $mn_parameters $mn_x $mn_y
 device sg13_lv_pmos $mp_parameters $mp_x $mp_y
+device sg13_lv_pmos $mpr_parameters $mpr_x $mpr_y
+# the two cells' nwells meet; one rectangle over the seam makes them one
+rect nwell [expr {$mp_x + [lindex $mp_bbox 2] - 0.5}] [expr {$mp_y + [lindex $mp_bbox 1]}] \
+    [expr {$mpr_x + [lindex $mpr_bbox 0] + 0.5}] [expr {$mp_y + [lindex $mp_bbox 3]}]
+
+# nmos gate strip down to the lead on metal1, a via1 array under it
+set gate_strip [expr {$mn_y + $mn_gate_y}]
+set mn_left [expr {$mn_x + [lindex $mn_bbox 0]}]
+set mn_right [expr {$mn_x + [lindex $mn_bbox 2]}]
+rect m1 [expr {$mn_left + 0.15}] $stack_low [expr {$mn_right - 0.15}] $gate_strip
+vias 1 [expr {$mn_left + 0.15}] $stack_low [expr {$mn_right - 0.15}] $stack_high
+rect m2 [expr {$mn_left + 0.15}] $stack_high [expr {$mn_right - 0.15}] [expr {$gate_strip - 0.05}]
 
 # column positions, sources up to the ring, gate row stacked to a metal bar
 proc columns {cell device x y} {
@@ -463,17 +656,6 @@ proc columns {cell device x y} {
     return $result
 }
 
-proc ring_of {cell x y} {
-    # guard ring centre lines: left bottom right top
-    lassign [pin $cell B $x $y] bx by
-    load $cell
-    select top cell
-    lassign [box values] llx lly urx ury
-    load alrim_core
-    set inset [expr {$by - ($lly + $y)}]
-    return [list [expr {$llx + $x + $inset}] $by [expr {$urx + $x - $inset}] [expr {$ury + $y - $inset}]]
-}
-
 proc gate_bar {left right y top_layer} {
     rect m2 $left [expr {$y - 0.145}] $right [expr {$y + 0.145}]
     for {set level 2} {$level < $top_layer} {incr level} {
@@ -483,7 +665,19 @@ proc gate_bar {left right y top_layer} {
     }
 }
 
-foreach {device cell x y top_layer} [list mn $mn_cell $mn_x $mn_y 5 mp $mp_cell $mp_x $mp_y 3] {
+# nmos sources up to a substrate tie above it
+set xs [columns $mn_cell mn $mn_x $mn_y]
+set mn_tie [expr {$mn_y + [lindex $mn_bbox 3] + 0.8}]
+ptap [expr {$mn_left - 0.2}] [expr {$mn_right + 0.2}] $mn_tie
+for {set k 1} {$k < [llength $xs]} {incr k 2} {
+    set column [lindex $xs $k]
+    rect m1 [expr {$column - 0.08}] $inverter_y [expr {$column + 0.08}] $mn_tie
+}
+set first_drain(mn) [lindex $xs 0]
+set last_drain(mn) [lindex $xs end]
+set terminal(mn,ring) [list [expr {$mn_right - 0.1}] $mn_tie]
+
+foreach {device cell x y} [list mp $mp_cell $mp_x $mp_y mpr $mpr_cell $mpr_x $mpr_y] {
     set xs [columns $cell $device $x $y]
     lassign [ring_of $cell $x $y] ring_left ring_bottom ring_right ring_top
     set gate_y [lindex [pin $cell G $x $y] 1]
@@ -491,7 +685,7 @@ foreach {device cell x y top_layer} [list mn $mn_cell $mn_x $mn_y 5 mp $mp_cell 
         set column [lindex $xs $k]
         rect m1 [expr {$column - 0.08}] $inverter_y [expr {$column + 0.08}] $ring_top
     }
-    gate_bar [expr {[lindex $xs 0] - 0.1}] [expr {[lindex $xs end] + 0.1}] $gate_y $top_layer
+    gate_bar [expr {[lindex $xs 0] - 0.1}] [expr {[lindex $xs end] + 0.1}] $gate_y 3
     set gate_row($device) [list [lindex $xs 0] [lindex $xs end] $gate_y]
     set ring($device) [list $ring_left $ring_bottom $ring_right $ring_top]
     set first_drain($device) [lindex $xs 0]
@@ -499,27 +693,22 @@ foreach {device cell x y top_layer} [list mn $mn_cell $mn_x $mn_y 5 mp $mp_cell 
 }
 wire m2 0.6 $first_drain(mn) $inverter_y $last_drain(mp) $inverter_y
 port_label out m2 [expr {($last_drain(mn) + $first_drain(mp)) / 2.0}] $inverter_y
-
-# nmos gate row up to the cf top plate
-lassign $gate_row(mn) left right gate_y
-set mn_gate_x [expr {$left + 1.0}]
-set mn_gate_y $gate_y
-stack 5 6 $mn_gate_x $mn_gate_y
-wire m6 2.0 $mn_gate_x $cf_y $mn_gate_x $mn_gate_y
+wire m2 0.6 $first_drain(mpr) $inverter_y $last_drain(mpr) $inverter_y
+port_label rep m2 [expr {($first_drain(mpr) + $last_drain(mpr)) / 2.0}] $inverter_y
 
 # cc bottom plate up to the pmos gate row
 lassign $gate_row(mp) left right gp_y
 set gp_x [expr {max($left + 1.2, $cc_x - $cc_w / 2.0 + 2.0)}]
+if {$gp_x > $right - 1.0} {error "the pmos gate row does not reach over cc"}
 wire m5 0.82 $gp_x $cc_y $gp_x $gp_y
 stack 3 5 $gp_x $gp_y
 
-# fast-settle gate right of the pmos, gates at the top, led out to the left
+# fast-settle gate right of the replica, gates at the top, led out to the left
 # the kit's gate via1 is too close to the drain metal2 on short fingers, so the
 # gate is led out on an own via above the contact row
 set tg_extra {guard 1 topc 1 botc 0 ccols 2 set_y_to_guard 1.3 viagate 0}
-set x [expr {$mp_x + [lindex $mp_bbox 2] + 1.5}]
+set x [expr {$mpr_x + [lindex $mpr_bbox 2] + 1.5}]
 set tg_gate_y [expr {$inverter_y + 4.0}]
-set taps {}
 foreach {device generator} {mfp sg13_lv_pmos mfn sg13_lv_nmos mip sg13_lv_pmos min sg13_lv_nmos} {
     set parameters [list w [size $device w] l [size $device l] nf 1 {*}$tg_extra]
     lassign [extent $generator $parameters] cell bbox
@@ -542,11 +731,10 @@ foreach {device generator} {mfp sg13_lv_pmos mfn sg13_lv_nmos mip sg13_lv_pmos m
         set terminal($device,$end) [list $px $py]
     }
     set terminal($device,ring) [list $ring_right $ring_top]
-    set top($device) [expr {$origin_y + [lindex $bbox 3]}]
     set x [expr {$origin_x + [lindex $bbox 2] + 1.0}]
 }
 
-# rb beside the gate, rf left of the nmos
+# rb beside the gate, rf left of the nmos over the lead
 proc resistor {device generator x y} {
     set parameters [resistor_parameters $device]
     lassign [extent $generator $parameters] cell bbox
@@ -566,69 +754,70 @@ wire m2 0.3 $bx $by [expr {$bx + 2.0}] $by
 stack 2 3 [expr {$bx + 2.0}] $by
 set terminal(rb,b) [list [expr {$bx + 2.0}] $by]
 
-lassign [ring_of $mn_cell $mn_x $mn_y] mn_ring_left
-lassign [resistor rf rppd [expr {$mn_ring_left - 6.0}] [expr {$caps_top + 2.0}]] rf_ends terminal(rf,ring) top(rf)
+lassign [extent rppd [resistor_parameters rf]] rf_cell rf_bbox
+set rf_left [expr {min($lead_left, $mn_left - 2.0 - ([lindex $rf_bbox 2] - [lindex $rf_bbox 0]))}]
+lassign [resistor rf rppd $rf_left [expr {$stack_high + 1.5}]] rf_ends terminal(rf,ring) top(rf)
 lassign [lead [lindex $rf_ends 0] 1.2] fx fy
 port_label fb m2 $fx $fy
 lassign [lead [lindex $rf_ends 1] 1.2] gx gy
-stack 2 5 $gx $gy
-path m5 0.82 [list $gx $gy $mn_gate_x $gy $mn_gate_x $mn_gate_y]
+landing 2 5 $gx $gy
+set landing_x [expr {max($gx, $lead_left + 0.5)}]
+path m5 0.82 [list $gx $gy $landing_x $gy $landing_x [expr {$stack_high - 0.5}]]
 
 # ring taps
-set terminal(mn,ring) [lrange $ring(mn) 2 3]
 set terminal(mp,ring) [lrange $ring(mp) 2 3]
-foreach device {mn mp mfp mfn mip min rb rf} {
+set terminal(mpr,ring) [lrange $ring(mpr) 2 3]
+foreach device {mp mpr mfp mfn mip min rb rf} {
     stack 1 3 {*}$terminal($device,ring)
 }
-lassign $gate_row(mp) left right gp_y
-set terminal(mp,g) [list [expr {$left + 0.3}] $gp_y]
+stack 1 3 {*}$terminal(mn,ring)
+foreach device {mp mpr} {
+    lassign $gate_row($device) left right gate_y
+    set terminal($device,g) [list [expr {$left + 0.3}] $gate_y]
+}
 
 # metal4 tracks above the top row, metal3 drops
 set nets {
     vss    {mn,ring mfn,ring min,ring rb,ring rf,ring min,s}
-    vdd    {mp,ring mfp,ring mip,ring mip,s}
+    vdd    {mp,ring mpr,ring mfp,ring mip,ring mip,s}
     gp     {mp,g mfp,s mfn,d rb,a}
-    vbp    {mfp,d mfn,s rb,b}
+    vbp    {mpr,g mfp,d mfn,s rb,b}
     fast   {mfn,g mip,g min,g}
     fast_b {mfp,g mip,d min,d}
 }
 set highest 0
-foreach device {mn mp mfp mfn mip min rb rf} {
+foreach device {mn mp mpr mfp mfn mip min rb rf} {
     set highest [expr {max($highest, [lindex $terminal($device,ring) 1])}]
 }
+set highest [expr {max($highest, $top(rf), $top(rb))}]
+# each track spans its own members only, which keeps the gate-only net fast
+# well inside the kit's antenna ratio
 set track_y [expr {$highest + 1.5}]
-set track_left [expr {[lindex $terminal(rf,ring) 0] - 1.0}]
-set track_right [expr {[lindex $terminal(rb,b) 0] + 1.0}]
 foreach {net members} $nets {
+    set xs {}
     foreach member $members {
         lassign $terminal($member) px py
         wire m3 0.3 $px $py $px $track_y
         stack 3 4 $px $track_y
+        lappend xs $px
     }
-    wire m4 0.4 $track_left $track_y $track_right $track_y
+    set xs [lsort -real $xs]
+    set span_left($net) [expr {[lindex $xs 0] - 0.2}]
+    set span_right($net) [expr {[lindex $xs end] + 0.2}]
+    wire m4 0.4 $span_left($net) $track_y $span_right($net) $track_y
     set net_track($net) $track_y
     set track_y [expr {$track_y + 0.9}]
 }
-foreach net {vss vdd vbp fast} {
-    port_label $net m4 $track_left $net_track($net)
+foreach net {vdd vbp fast} {
+    port_label $net m4 $span_left($net) $net_track($net)
 }
 
-# vss on metal4 round the outside: top tracks, shunt bottom plate, field and switch rings
-set south [expr {$rf_y - 3.5}]
-set west [expr {$drain_stack - 2.6}]
-path m4 0.6 [list $track_right $net_track(vss) $east $net_track(vss) $east $south $west $south $west $field_ring_y]
-wire m1 0.3 $field_right $field_ring_y $west $field_ring_y
-stack 1 4 $west $field_ring_y
-set highest_ring $field_ring_y
-foreach bit {0 1 2 3} {
-    set y [expr {$bus_y_of($bit) - 1.2}]
-    lassign [ring_of $switch_cell($bit) $switch_x 0] ring_left
-    stack 1 4 [expr {$ring_left + 0.1}] $y
-    wire m4 0.4 $west $y [expr {$ring_left + 0.1}] $y
-    set highest_ring [expr {max($highest_ring, $y)}]
-}
-wire m4 0.6 $west $field_ring_y $west $highest_ring
-port_label vss m4 $west $south
+# vss on metal4 round the east and south to the dummies' metal5
+set south [expr {$bank_bottom - 3.5}]
+set link_x [expr {[column_x 0] + $pitch_x / 2.0}]
+path m4 0.6 [list $span_right(vss) $net_track(vss) $east $net_track(vss) $east $south $link_x $south $link_x [row_y 0]]
+stack 4 5 $link_x [row_y 0]
+port_label vss m4 $link_x $south
 
 gds write $out/alrim_core.gds
 quit -noprompt
