@@ -1,6 +1,6 @@
 CELLS = alrim_core alrim_bias alrim_buffer alrim_detector alrim_trackhold alrim_comparator
 
-.PHONY: all netlist logic logic-bench flow model twotone layout layout-plot rules test tt comparator crossings schematic plots technique clean
+.PHONY: all netlist logic logic-bench flow model twotone layout layout-plot rules antenna test tt comparator crossings schematic plots technique clean
 
 all: netlist logic model layout
 
@@ -33,6 +33,12 @@ layout:
 
 rules: layout
 	$(PYTHON_EXE) scripts/layout_rules.py build/layout/alrim_core.gds
+
+# the kit's antenna rules on the drawn core, which signoff's drawn checks leave out
+antenna: layout
+	rm -f build/layout/antenna.lyrdb
+	klayout -b -r layout/antenna.drc -rd input=$(CURDIR)/build/layout/alrim_core.gds -rd top_cell=alrim_core -rd report=$(CURDIR)/build/layout/antenna.lyrdb > build/layout/antenna.log
+	$(PYTHON_EXE) scripts/markers.py build/layout/antenna.lyrdb
 
 layout-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/alrim_core.gds -rd png=doc/alrim_core_layout.png

@@ -1,0 +1,8 @@
+# The kit's antenna rules (SG13G2 Open Source Layout Rules, section 7.1 Antenna Rules) on a drawn
+# block, which the kit's main deck leaves out. The kit's deck is loaded unchanged and reads its rule
+# values from the kit's own tables; it reads $input and $topcell and writes every marker to $report.
+$topcell ||= $top_cell
+$threads ||= 1
+$run_mode ||= "deep"
+kit = File.join(ENV["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks", "antenna.drc")
+instance_eval(File.read(kit), kit)
