@@ -35,10 +35,10 @@ C {lab_pin.sym} 180 -560 0 0 {name=lr2 lab=vbp}
 C {lab_pin.sym} 220 -530 0 0 {name=lr3 lab=rep}
 C {lab_pin.sym} 220 -560 0 0 {name=lr4 lab=vdd}
 T {replica, six of the inverter's fingers for 3 percent of current at one sigma; the bias holds rep at out} 240 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -480 0 0 {name=RF w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -480 0 0 {name=RF w=0.5e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -510 0 0 {name=l9 lab=fb}
 C {lab_pin.sym} 400 -450 0 0 {name=l10 lab=gate}
-T {about 21 kohm, as high as the match allows, for its noise at the gate} 420 -480 0 0 0.2 0.2 {}
+T {about 16.6 kohm, as high as the match allows with csh, for its noise at the gate} 420 -480 0 0 0.2 0.2 {}
 T {pmos gate coupling and bias} 0 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CC model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=l11 lab=gate}
@@ -71,18 +71,18 @@ C {lab_pin.sym} 1020 -230 0 0 {name=l29 lab=fast_b}
 C {lab_pin.sym} 1020 -260 0 0 {name=l30 lab=vdd}
 T {minimum inverter for fast_b} 1040 -200 0 0 0.2 0.2 {}
 T {input network} 0 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 80 0 0 {name=CSH model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 80 0 0 {name=CSH model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 50 0 0 {name=l31 lab=gate}
 C {lab_pin.sym} 0 110 0 0 {name=l32 lab=vss}
-T {0.73 pF shunt, with the gate wiring sets the loaded q and the real part of the match} 20 80 0 0 0.2 0.2 {}
+T {0.55 pF shunt, with the gate wiring sets the loaded q and the real part of the match} 20 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 80 0 0 {name=RPD w=0.5e-6 l=75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 50 0 0 {name=l33 lab=rf_in}
 C {lab_pin.sym} 300 110 0 0 {name=l34 lab=vss}
 T {200 kohm, pad defined with no antenna} 320 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 80 0 0 {name=CF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 80 0 0 {name=CF model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 50 0 0 {name=l35 lab=gate}
 C {lab_pin.sym} 600 110 0 0 {name=l36 lab=rf_in}
-T {fixed part, 1.0 pF, bottom plate on rf_in to keep the gate light} 620 80 0 0 0.2 0.2 {}
+T {fixed part, 1.1 pF, bottom plate on rf_in to keep the gate light} 620 80 0 0 0.2 0.2 {}
 T {bank bit 0, one 350 fF unit, top plate on the gate} 0 200 0 0 0.3 0.3 {}
 T {200 kohm gate resistors keep the kit buffers' noise off the switches} -300 220 0 0 0.2 0.2 {}
 T {bits 2 and 3 take 125 and 62.5 kohm, so their 96 and 192 um switches are fully on within the 100 ns before the strobe} -300 880 0 0 0.2 0.2 {}
