@@ -2,6 +2,7 @@
 # mos: w is one finger, so the schematic's w is w * nf
 # resistors: l is the schematic's length, drawn as segments straight pieces of
 # l / segments each in one guard ring and joined in series
+# md, mi_n and mi_p: each bit's pull-down switch and its inverter
 set sizes {
     mn     {w 7     l 0.13 nf 20}
     mp     {w 6.25  l 0.13 nf 32}
@@ -10,25 +11,28 @@ set sizes {
     mfp    {w 8     l 0.13 nf 1}
     min    {w 0.5   l 0.13 nf 1}
     mip    {w 1     l 0.13 nf 1}
-    ms0    {w 7.5   l 0.13 nf 2}
-    ms1    {w 7.5   l 0.13 nf 4}
-    ms2    {w 7.5   l 0.13 nf 8}
-    ms3    {w 7.5   l 0.13 nf 16}
-    rf     {w 0.5   l 26    segments 1}
+    ms0    {w 8     l 0.13 nf 3}
+    ms1    {w 8     l 0.13 nf 6}
+    ms2    {w 8     l 0.13 nf 12}
+    ms3    {w 8     l 0.13 nf 24}
+    md     {w 1     l 0.13 nf 1}
+    mi_n   {w 0.5   l 0.13 nf 1}
+    mi_p   {w 1     l 0.13 nf 1}
+    rf     {w 0.5   l 40    segments 3}
     rb     {w 0.5   l 9.9   segments 1}
-    rpd    {w 0.5   l 75    segments 2}
-    rd0    {w 0.5   l 135   segments 4}
-    rd1    {w 0.5   l 67.5  segments 2}
-    rd2    {w 0.5   l 33.8  segments 1}
-    rd3    {w 0.5   l 16.9  segments 1}
-    rg0    {w 0.5   l 73.5  segments 2}
-    rg1    {w 0.5   l 73.5  segments 2}
-    rg2    {w 0.5   l 73.5  segments 2}
-    rg3    {w 0.5   l 36.75 segments 1}
+    rpd    {w 0.5   l 75    segments 3}
+    rd0    {w 0.5   l 84.4  segments 3}
+    rd1    {w 0.5   l 42.2  segments 3}
+    rd2    {w 0.5   l 21.1  segments 1}
+    rd3    {w 0.5   l 10.55 segments 1}
+    rg0    {w 0.5   l 73.5  segments 3}
+    rg1    {w 0.5   l 73.5  segments 3}
+    rg2    {w 0.5   l 45.9  segments 3}
+    rg3    {w 0.5   l 22.95 segments 1}
     cc     {w 40.8  l 40.8}
     csh    {w 22    l 22}
-    cf     {w 33    l 33}
-    unit   {w 12    l 12}
+    cf     {w 26    l 26}
+    unit   {w 15.2  l 15.2}
 }
 
 # bank rows, bottom to top, inside the ring of dummies (d); the switches run
@@ -253,12 +257,43 @@ proc ring_of {cell x y} {
     return [list [expr {$llx + $x + $inset}] $by [expr {$urx + $x - $inset}] [expr {$ury + $y - $inset}]]
 }
 
+# one finger in its own guard ring, gate contact at the top; the kit's gate
+# via1 is too close to the drain metal2 on short fingers, so the gate is led
+# out on an own via above the contact row to a stack left of the ring
+proc small_parameters {device} {
+    return [list w [size $device w] l [size $device l] nf 1 \
+        guard 1 topc 1 botc 0 ccols 2 set_y_to_guard 1.3 viagate 0]
+}
+
+# returns the gate's stack (g) and via (pin), the foot (d, s) and middle
+# (d_mid, s_mid) of each contact row, the ring and the cell's x and right edge
+proc gated {device generator left gate_y} {
+    set parameters [small_parameters $device]
+    lassign [extent $generator $parameters] cell bbox
+    set x [expr {$left - [lindex $bbox 0] + 1.0}]
+    set y [expr {$gate_y - [lindex [pin $cell G 0 0] 1]}]
+    device $generator $parameters $x $y
+    set gate_x [expr {$left + 0.1}]
+    set pin_x [lindex [pin $cell G $x $y] 0]
+    set lead_y [expr {$gate_y + 0.55}]
+    rect m1 [expr {$pin_x - 0.11}] $gate_y [expr {$pin_x + 0.11}] [expr {$lead_y + 0.15}]
+    pad via1 $pin_x $lead_y 0.2
+    wire m2 0.3 $gate_x $lead_y $pin_x $lead_y
+    stack 2 3 $gate_x $lead_y
+    set placed [dict create g [list $gate_x $lead_y] pin [list $pin_x $lead_y] \
+        ring [ring_of $cell $x $y] x $x right [expr {$x + [lindex $bbox 2]}]]
+    foreach end {d s} {
+        lassign [pin $cell [string toupper $end] $x $y] px py
+        dict set placed $end [list $px [expr {$py - [size $device w] / 2.0}]]
+        dict set placed ${end}_mid [list $px $py]
+    }
+    return $placed
+}
+
 load alrim_core
 
-# ---------------------------------------------------------------------------
 # bank: units on a grid of columns, a ring of dummies round the two pattern
 # rows, and a channel between the rows that holds each unit's own switch
-# ---------------------------------------------------------------------------
 
 if {[llength $pattern] != 2} {error "the bank's channel needs two pattern rows"}
 set unit_w [size unit w]
@@ -500,67 +535,140 @@ foreach level {1 2 3 4} {
 rect m5 $bus_left $bus_low $bus_right $bus_high
 port_label rf_in m2 [expr {[column_x $last_column] - 1.0}] $channel_y
 
-# ---------------------------------------------------------------------------
-# pull-downs, gate resistors and the rf_in pull-down left of the bank, their
-# tracks the upper row's lines carried on
-# ---------------------------------------------------------------------------
+# pull-downs, gate resistors and the rf_in pull-down left of the bank, tops
+# up to the tracks that carry the upper row's lines on, bottoms in one line
 set upper [dict get $origin_of 2]
 set field_top [expr {$channel_y - 1.75}]
 set field_right [expr {$join_x - $join_pitch * 3 - 2.0}]
-set x $field_right
-set track_left $x
+set tallest 0
 foreach device {rpd rd0 rd1 rd2 rd3 rg0 rg1 rg2 rg3} {
     set parameters [resistor_parameters $device]
     lassign [extent rhigh $parameters] cell bbox
-    lassign $bbox llx lly urx ury
-    set origin_x [expr {$x - $urx}]
-    set origin_y [expr {$field_top - $ury}]
-    device rhigh $parameters $origin_x $origin_y
-    set ring_bottom [lindex [pin $cell B $origin_x $origin_y] 1]
-    set ring_top [expr {2 * $origin_y - $ring_bottom}]
-    lassign [chain $cell [size $device segments] $origin_x $origin_y] end_a end_b
-    lassign $end_a ax ay
-    switch -glob $device {
-        rpd {
-            to_ring $end_b $ring_top $ring_bottom
-            wire m2 0.3 $ax $ay $ax $channel_y
-            landing 1 2 $ax $channel_y
-            wire m1 0.4 $ax $channel_y $bus_left $channel_y
-        }
-        rd* {
-            to_ring $end_b $ring_top $ring_bottom
-            set track [expr {$upper + [mid_slot [string index $device end]]}]
-            wire m2 0.3 $ax $ay $ax $track
-            landing 2 4 $ax $track
-        }
-        rg* {
-            set bit [string index $device end]
-            lassign [lead $end_b 1.2] label_x label_y
-            port_label b$bit m2 $label_x $label_y
-            set track [expr {$upper + [gate_slot $bit]}]
-            wire m2 0.3 $ax $ay $ax $track
-            stack 2 3 $ax $track
-        }
-    }
-    set field_ring_y $ring_top
-    set field_left [expr {$origin_x + $llx}]
+    dict set field $device [list $cell $parameters $bbox]
+    set tallest [expr {max($tallest, [lindex $bbox 3] - [lindex $bbox 1])}]
+}
+set field_bottom [expr {$field_top - $tallest}]
+
+proc field_width {device} {
+    set bbox [lindex [dict get $::field $device] 2]
+    return [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+}
+
+# returns the chain's two ends, the ring's top and bottom rows and the left edge
+proc field_resistor {device right} {
+    lassign [dict get $::field $device] cell parameters bbox
+    set x [expr {$right - [lindex $bbox 2]}]
+    set y [expr {$::field_bottom - [lindex $bbox 1]}]
+    device rhigh $parameters $x $y
+    set ring_bottom [lindex [pin $cell B $x $y] 1]
+    set ring_top [expr {2 * $y - $ring_bottom}]
+    lassign [chain $cell [size $device segments] $x $y] end_a end_b
+    return [list $end_a $end_b $ring_top $ring_bottom [expr {$x + [lindex $bbox 0]}]]
+}
+
+lassign [field_resistor rpd $field_right] end_a end_b ring_top ring_bottom field_left
+to_ring $end_b $ring_top $ring_bottom
+lassign $end_a ax ay
+wire m2 0.3 $ax $ay $ax $channel_y
+landing 1 2 $ax $channel_y
+wire m1 0.4 $ax $channel_y $bus_left $channel_y
+set track_left [expr {$ax - 0.3}]
+set bar_y $ring_bottom
+
+# each bit's switch and inverter under its two resistors, nmos above pmos
+foreach {device generator} {md sg13_lv_nmos mi_n sg13_lv_nmos mi_p sg13_lv_pmos} {
+    lassign [extent $generator [small_parameters $device]] cell bbox
+    set gate_y [lindex [pin $cell G 0 0] 1]
+    dict set heights $device [list [expr {[lindex $bbox 3] - $gate_y}] [expr {$gate_y - [lindex $bbox 1]}]]
+    dict set widths $device [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+}
+set nmos_gate [expr {$field_bottom - 1.0 - max([lindex [dict get $heights md] 0], [lindex [dict get $heights mi_n] 0])}]
+set nmos_bottom [expr {$nmos_gate - max([lindex [dict get $heights md] 1], [lindex [dict get $heights mi_n] 1])}]
+set pmos_gate [expr {$nmos_bottom - 1.5 - [lindex [dict get $heights mi_p] 0]}]
+set device_span [expr {[dict get $widths md] + 1.0 + 0.5 + [dict get $widths mi_n] + 1.0 + 0.1}]
+
+proc source_to_ring {placed} {
+    lassign [dict get $placed s_mid] x y
+    rect m1 [expr {$x - 0.1}] [expr {$y - 0.1}] [lindex [dict get $placed ring] 2] [expr {$y + 0.1}]
+}
+
+set right [expr {$field_left - 1.0}]
+foreach bit {0 1 2 3} {
+    set width [expr {max([field_width rd$bit] + 1.0 + [field_width rg$bit], $device_span)}]
+    set left [expr {$right - $width}]
+    lassign [field_resistor rd$bit $right] rd_a rd_b
+    lassign [field_resistor rg$bit [expr {$left + [field_width rg$bit]}]] rg_a rg_b
+
+    # tops to the middle-node and gate tracks
+    lassign $rd_a ax ay
+    set track [expr {$upper + [mid_slot $bit]}]
+    wire m2 0.3 $ax $ay $ax $track
+    landing 2 4 $ax $track
     set track_left [expr {min($track_left, $ax - 0.3)}]
-    set x [expr {$field_left - 1.0}]
+    lassign $rg_a ax ay
+    set track [expr {$upper + [gate_slot $bit]}]
+    wire m2 0.3 $ax $ay $ax $track
+    stack 2 3 $ax $track
+    set track_left [expr {min($track_left, $ax - 0.3)}]
+
+    set switch_left [expr {$right - [dict get $widths md] - 1.0}]
+    set inverter_left [expr {$switch_left - 0.5 - [dict get $widths mi_n] - 1.0}]
+    set switch [gated md sg13_lv_nmos $switch_left $nmos_gate]
+    set inverter_n [gated mi_n sg13_lv_nmos $inverter_left $nmos_gate]
+    set inverter_p [gated mi_p sg13_lv_pmos $inverter_left $pmos_gate]
+    foreach placed [list $switch $inverter_n $inverter_p] {
+        source_to_ring $placed
+    }
+    foreach placed [list $switch $inverter_n] {
+        lassign [dict get $placed ring] ring_left ring_bottom ring_right ring_top
+        set x [dict get $placed x]
+        rect m1 [expr {$x - 0.15}] $ring_top [expr {$x + 0.15}] $bar_y
+    }
+    lassign [dict get $inverter_p ring] ring_left rail_y
+    stack 1 4 [dict get $inverter_p x] $rail_y
+    lappend rail_points [dict get $inverter_p x]
+
+    # bk from rg's foot to both inverter gates
+    lassign [lead $rg_b 1.2] bx by
+    port_label b$bit m2 $bx $by
+    lassign [dict get $inverter_n g] ngx ngy
+    wire m2 0.3 $bx $by $bx $ngy
+    wire m2 0.3 $bx $ngy [lindex [dict get $inverter_n pin] 0] $ngy
+    wire m3 0.3 $ngx $ngy $ngx [lindex [dict get $inverter_p g] 1]
+
+    # bk_b from the inverter's drains to the switch's gate
+    lassign [dict get $inverter_n d] ndx ndy
+    lassign [dict get $inverter_p d] pdx pdy
+    stack 2 3 $ndx $ndy
+    stack 2 3 $pdx $pdy
+    wire m3 0.3 $ndx $ndy $ndx $pdy
+    lassign [dict get $switch g] sgx sgy
+    path m3 0.3 [list $ndx $ndy $sgx $ndy $sgx $sgy]
+
+    # foot from rd's bottom to the switch's drain
+    lassign [lead $rd_b 1.2] fx fy
+    stack 2 3 $fx $fy
+    lassign [dict get $switch d] sdx sdy
+    path m3 0.3 [list $fx $fy $sdx $fy $sdx $sdy]
+    stack 2 3 $sdx $sdy
+
+    set field_left $left
+    set right [expr {$left - 1.0}]
 }
 foreach bit {0 1 2 3} {
     wire m3 0.3 $track_left [expr {$upper + [gate_slot $bit]}] $join_x [expr {$upper + [gate_slot $bit]}]
     wire m4 0.3 $track_left [expr {$upper + [mid_slot $bit]}] $join_x [expr {$upper + [mid_slot $bit]}]
 }
 
-# field guard rings share one metal1 bar along their top rows, tied to the
-# dummies' metal5 where the ring crosses the channel
-wire m1 0.3 $field_left $field_ring_y [column_x 0] $field_ring_y
-stack 1 5 [column_x 0] $field_ring_y
+# the guard rings' bottom rows and the nmos rings on one vss bar, tied to the
+# dummies' metal5 in the bank's first column; vdd runs along the pmos rings
+wire m1 0.3 $field_left $bar_y [column_x 0] $bar_y
+stack 1 5 [column_x 0] $bar_y
+set vdd_x [expr {$field_left - 1.5}]
+wire m4 0.6 $vdd_x $rail_y [tcl::mathfunc::max {*}$rail_points] $rail_y
 
-# ---------------------------------------------------------------------------
 # series, coupling and shunt capacitors right of the bank, gate on their top
 # plates; rf_in's bus reaches the series capacitor's bottom plate
-# ---------------------------------------------------------------------------
 set cf_w [size cf w]
 set cf_l [size cf l]
 set cc_w [size cc w]
@@ -588,13 +696,11 @@ set east [expr {$csh_x + $csh_w / 2.0 + 1.8}]
 wire m5 2.0 $csh_x $csh_y $east $csh_y
 stack 4 5 $east $csh_y
 
-# ---------------------------------------------------------------------------
 # gate lead: the mesh reaches the inverter's gate only through topmetal2, so
 # that while topmetal1 is etched the NMOS gate sees none of the bank's plates
 # (the kit's rule Ant.b); topvia2 on the series capacitor's plate, a topmetal2
 # jumper over a 1.7 um gap in topmetal1, topvia2 on the NMOS side, then topvia1
 # and via stacks to its gate
-# ---------------------------------------------------------------------------
 set jumper_rows 6
 set jumper_height [expr {$jumper_rows * 1.96 - 1.06 + 1.0 + 0.1}]
 set lead_left [expr {$cf_x - $cf_top_x}]
@@ -704,34 +810,17 @@ wire m5 0.82 $gp_x $cc_y $gp_x $gp_y
 stack 3 5 $gp_x $gp_y
 
 # fast-settle gate right of the replica, gates at the top, led out to the left
-# the kit's gate via1 is too close to the drain metal2 on short fingers, so the
-# gate is led out on an own via above the contact row
-set tg_extra {guard 1 topc 1 botc 0 ccols 2 set_y_to_guard 1.3 viagate 0}
 set x [expr {$mpr_x + [lindex $mpr_bbox 2] + 1.5}]
 set tg_gate_y [expr {$inverter_y + 4.0}]
 foreach {device generator} {mfp sg13_lv_pmos mfn sg13_lv_nmos mip sg13_lv_pmos min sg13_lv_nmos} {
-    set parameters [list w [size $device w] l [size $device l] nf 1 {*}$tg_extra]
-    lassign [extent $generator $parameters] cell bbox
-    set origin_x [expr {$x - [lindex $bbox 0] + 1.0}]
-    set origin_y [expr {$tg_gate_y - [lindex [pin $cell G 0 0] 1]}]
-    device $generator $parameters $origin_x $origin_y
-    lassign [ring_of $cell $origin_x $origin_y] ring_left ring_bottom ring_right ring_top
-    set gate_x [expr {$origin_x + [lindex $bbox 0] - 0.9}]
-    set gate_pin_x [lindex [pin $cell G $origin_x $origin_y] 0]
-    set gate_lead_y [expr {$tg_gate_y + 0.55}]
-    rect m1 [expr {$gate_pin_x - 0.11}] $tg_gate_y [expr {$gate_pin_x + 0.11}] [expr {$gate_lead_y + 0.15}]
-    pad via1 $gate_pin_x $gate_lead_y 0.2
-    wire m2 0.3 $gate_x $gate_lead_y $gate_pin_x $gate_lead_y
-    stack 2 3 $gate_x $gate_lead_y
-    set terminal($device,g) [list $gate_x $gate_lead_y]
+    set placed [gated $device $generator $x $tg_gate_y]
+    set terminal($device,g) [dict get $placed g]
     foreach end {d s} {
-        lassign [pin $cell [string toupper $end] $origin_x $origin_y] px py
-        set py [expr {$py - [size $device w] / 2.0}]
-        stack 2 3 $px $py
-        set terminal($device,$end) [list $px $py]
+        stack 2 3 {*}[dict get $placed $end]
+        set terminal($device,$end) [dict get $placed $end]
     }
-    set terminal($device,ring) [list $ring_right $ring_top]
-    set x [expr {$origin_x + [lindex $bbox 2] + 1.0}]
+    set terminal($device,ring) [lrange [dict get $placed ring] 2 3]
+    set x [expr {[dict get $placed right] + 1.0}]
 }
 
 # rb beside the gate, rf left of the nmos over the lead
@@ -811,6 +900,9 @@ foreach {net members} $nets {
 foreach net {vdd vbp fast} {
     port_label $net m4 $span_left($net) $net_track($net)
 }
+
+# vdd on to the pull-downs' pmos rail, over the bank and down the field's left
+path m4 0.6 [list $vdd_x $rail_y $vdd_x $net_track(vdd) $span_left(vdd) $net_track(vdd)]
 
 # vss on metal4 round the east and south to the dummies' metal5
 set south [expr {$bank_bottom - 3.5}]
