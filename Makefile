@@ -1,6 +1,6 @@
 CELLS = alrim_core alrim_bias alrim_buffer alrim_detector alrim_trackhold alrim_comparator
 
-.PHONY: all netlist logic logic-bench flow model twotone layout layout-plot rules antenna test tt comparator crossings schematic plots technique clean
+.PHONY: all netlist logic logic-bench flow model twotone layout layout-plot rules antenna test tt comparator crossings rc schematic plots technique clean
 
 all: netlist logic model layout
 
@@ -52,6 +52,10 @@ tt: all
 # the crossings of the corners and the schematic's own figures, run by hand for the design notes and the datasheet
 crossings: all
 	signoff sim benches/crossings.toml cal stab bank current detector comparator --corner ff_hot_low,ff_hot_low_wcs,ss_cold_bcs,sf_typ,fs_typ --samples 0 -j 8 --out build/crossings
+
+# the calibration at the corner of most noise with the core's wire resistance extracted too
+rc: all
+	signoff sim benches/rc.toml cal --corner ss_hot_bcs --samples 0 --out build/rc
 
 schematic: all
 	signoff sim signoff/alrim.toml cal system stab --schematic --samples 0 -j 8 --out build/schematic

@@ -556,3 +556,91 @@ step inserted 40 hold buffers into a block of about 160 cells at 20 MHz. The
 uncertainty was removed, leaving the 5 percent derate and the flow's 0.1 ns
 hold margin as the only margins, and repair then inserted no hold buffers.
 The hold slack is 0.181 ns at the fast corner.
+
+Replica beside the inverter
+---------------------------
+
+The bias's PMOS replica was one 7.7 um finger, diode-connected, so its
+drain-source voltage was its own gate voltage, about 0.55 V, while the
+inverter PMOS sees vdd less the NMOS gate voltage. At L = 0.13 um in weak
+inversion that difference moved the inverter current from 270 to 445 uA over
+the five corners (operating point on the schematic), and the single finger
+gave 3.5 percent of current at one sigma on eight mismatch samples.
+
+The replica is now six fingers of the inverter's own 6.25 um geometry in
+alrim_core, beside the inverter PMOS, and alrim_bias sinks a mirrored current
+from its drain. A small servo (an NMOS pair of 10/1 um on a 4.6 uA tail with a
+PMOS mirror, 2 pF from vbp to vdd) drives vbp until the replica's drain sits at
+the inverter's output, which it reads through 200 kohm so that the tone stays
+off the servo. The servo's own loop has 26.5 dB of gain and 127 to 136 degrees
+of margin at the five corners (``stab`` on the schematic).
+
+The first sinks were single fingers of 6 and 14 um on the 1 um reference
+diode. Their narrow-width mismatch with the diode gave 13 percent more
+current than the ratio in the replica's sink and 20 percent more in the
+follower's, and more again at ss_cold. Both are now fingers of the diode's
+own 1 um width, which brings every corner within 1.7 percent of tt.
+
+Receive current and linearity
+-----------------------------
+
+With the current held, the inverter's gm rises by about 40 percent from
+85 C to -20 C, and so does the gain. The model bench on the schematic then
+read an IIP3 of -15.8 dBm at ss_cold, with the replica's sink at six units
+and the follower's at 14, against the -15 dBm row. The follower dominated:
+18 units of sink alone raised ss_cold to -13.0 dBm. The current budget (mean
+plus three sigma under 0.6 mA at tt) does not allow both, so the replica's
+sink went to five units (about 265 uA in the inverter) and the follower's to
+20 units (200 uA). The model then read -11.1 dBm at ss_cold and -5.1 dBm at
+ff_cold, and the noise figure at ss_hot_bcs rose from 3.20 to 3.31 dB at the
+best code (both on the schematic).
+
+Filter of vbn at ss_cold
+------------------------
+
+vbn's 200 kohm and 2 pF filter is shorted while fast is high, so that the
+follower's sink settles within the bias wait. A 1 um NMOS switch alone left
+vbn 31 mV low when fast fell at ss_cold in a power-up run of the receive path
+alone, because its gate drive is only vddd less 0.6 V there, and vbn then
+crept up with the filter's 0.8 us. A transmission gate of 2 um devices still
+left 2 mV in the power-up deck, and one of 8 um devices leaves 0.3 mV. vbn is
+then within 1 mV of its final value 310 ns after the supply reaches
+90 percent at ss_cold (power-up deck on the schematic).
+
+Bank for the bonded input
+-------------------------
+
+The kit's ESD pair (about 30 fF each at 0 V) and 50 fF of pad at rf_in moved
+the best code of the 216 fF bank down by about four codes, and 0 and 150 fF of
+pad moved it by about three codes each way. On the schematic with the pad the
+best code spread from 6 at ss_cold to past 15 at ff_cold and ss_hot_bcs, so
+units of 1.6 times the area (15.2 um, about 350 fF) with their switches and
+pull-downs scaled were tried first.
+
+The scaled pull-downs were then a noise source: bit 3's resistor alone was
+7 percent of the output noise power at ss_hot_bcs on the schematic, because
+an on bit's pull-down loads rf_in. An NMOS switch in series with each
+pull-down, driven from the bit's own inverse, now opens it while the bit is
+on, which brought the noise figure at ss_hot_bcs from 3.44 to 3.20 dB at
+code 10 on the schematic. A first version with the switch and no resistor
+made every off unit a 350 fF shunt at the gate and gave 5 to 6 dB of noise
+figure, so the resistor stays in series.
+
+The feedback resistor and the gate shunt were traded against the match
+with estimated wire loads of the redrawn core at the gate and rf_in. A
+21 kohm feedback resistor lowered the noise figure at ss_hot_bcs to 2.96 dB,
+but with the 0.73 pF shunt the best S11 reached only -12.7 dB at ss_hot.
+16.6 kohm with a 0.55 pF shunt gave at least -16.9 dB at the best code of
+every corner on the schematic.
+
+On the extracted core the larger units had the opposite fault. The redrawn
+core's middle nodes carry 45 to 208 fF of wiring (bit 0 to bit 3), so an off
+bit leaves that much shunt at the gate, and turning a bit on removes it while
+it adds the bit's series capacitance. The two effects pull against each
+other, and the steps of the larger units overshot: with a 1.1 pF fixed
+capacitor the best codes lay within 1 to 8 and only two codes met -10 dB at
+tt. Units of 216 fF with 15 um of switch a unit, their switched pull-downs
+and the same 1.1 pF fixed capacitor put the best codes of the five corners
+within 5 to 12, of the crossings within 8 to 9, and with 0 and 150 fF of pad
+within 4 to 12, with the best S11 at least -14.6 dB in every case (scratch
+sweeps of every code on the extracted core).

@@ -47,19 +47,19 @@ every ``signoff run``, and "run by hand" names a make target outside CI.
      - high
      - Detector with its own gain (at least 15 mV/dB at 18 dB) and two-pole
        filtering to 0.1 mV of ripple.
-     - Run now: ``cal`` prints the detector slope from the forced sweep;
-       ``detector`` prints ripple (a designer's bench with no row, run by
-       hand at the four corners and the crossings, not in ``signoff run``).
+     - Run now: ``cal`` prints the detector slope from the forced sweep.
+       Run by hand: ``detector`` prints ripple, and has no row, so
+       ``signoff run`` does not run it.
    * - DR4
      - Comparator input devices of 0.57 pF kick a floating 1 pF hold down by
        90 mV at the strobe, so every code wins and the sweep ratchets to 15.
      - high
      - Preamplifier of gain about 4 ahead of the latch, threshold set in the
        preamplifier or latch, two matched comparators.
-     - Run now: ``comparator`` steps det minus hold by 0.5 mV and prints both
-       trip points and the kickback (a make target with no row, run by hand at
-       the four corners and the crossings, not in ``signoff run``); the
-       8-sample mismatch run of ``cal``.
+     - Run now: the 8-sample mismatch run of ``cal``. Run by hand:
+       ``comparator`` steps det minus hold by 0.5 mV and prints both trip
+       points and the kickback, and has no row, so ``signoff run`` does not
+       run it.
    * - DR5
      - At 27 dB rf_out carries 224 mV, which needs 131 uA of peak current
        against a 100 uA sink, so the detector reads a compressed envelope.
@@ -216,11 +216,9 @@ part in it. Its findings and their covering runs:
      - Every bank bit that is on loads rf_in with its pull-down, 43.5 kohm at
        code 11 at ss_hot_bcs, 4.2 percent of the output noise power.
      - high
-     - The pull-downs keep their 80 ns with the larger units and stay
-       connected; the noise budget was met with them (3.34 dB at
-       ss_hot_bcs on the extracted core, antenna at 290 K). Faster pull-downs were weighed
-       for settling and not taken: a scratch sweep with the pull-downs at
-       half their length added 0.3 dB of noise figure at ss_hot_bcs.
+     - Each pull-down keeps its 80 ns with its unit and now has an NMOS
+       switch in series, driven from the bit's inverse, which opens it while
+       the bit is on (design notes, "Bank for the bonded input").
      - Run now: the per-element noise in ``cal``'s small-signal logs at
        every corner.
    * - RP2
@@ -273,8 +271,9 @@ with simulation was read against the circuit.
      - ``scripts/technique.tcl`` shows the expression as published and with
        each term that this design adds, and a noise factor derived for this
        circuit, each beside the simulated value.
-     - Run now: the ``technique`` bench at every corner, ``make technique``
-       and ``tests/technique.test``.
+     - Run now: ``tests/technique.test`` in ``make test``. Run by hand:
+       the ``technique`` bench and ``make technique``, which have no row, so
+       ``signoff run`` does not run them.
    * - T2
      - The antenna resistor was given temp=16.85 for 290 K, but ngspice 45
        takes a resistor's temp as an offset from tnom, so the antenna made
@@ -283,6 +282,7 @@ with simulation was read against the circuit.
      - high
      - The antenna is noiseless in every noise run, and its 290 K noise is
        put in as 4kT0Rs through the gain from its EMF.
-     - Run now: ``cal.nf_db`` and ``ac`` at every corner, and the
-       ``technique`` bench, which reads the same noise figure by its own
-       route.
+     - Run now: ``cal.nf_db`` at every corner, read from ``cal``'s own
+       small-signal decks (``benches/ac.sp``). Run by hand: the ``technique``
+       bench, which reads the same noise figure by its own route and has no
+       row.

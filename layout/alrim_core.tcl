@@ -11,28 +11,28 @@ set sizes {
     mfp    {w 8     l 0.13 nf 1}
     min    {w 0.5   l 0.13 nf 1}
     mip    {w 1     l 0.13 nf 1}
-    ms0    {w 8     l 0.13 nf 3}
-    ms1    {w 8     l 0.13 nf 6}
-    ms2    {w 8     l 0.13 nf 12}
-    ms3    {w 8     l 0.13 nf 24}
+    ms0    {w 7.5   l 0.13 nf 2}
+    ms1    {w 7.5   l 0.13 nf 4}
+    ms2    {w 7.5   l 0.13 nf 8}
+    ms3    {w 7.5   l 0.13 nf 16}
     md     {w 1     l 0.13 nf 1}
     mi_n   {w 0.5   l 0.13 nf 1}
     mi_p   {w 1     l 0.13 nf 1}
-    rf     {w 0.5   l 40    segments 3}
+    rf     {w 0.5   l 32    segments 3}
     rb     {w 0.5   l 9.9   segments 1}
     rpd    {w 0.5   l 75    segments 3}
-    rd0    {w 0.5   l 84.4  segments 3}
-    rd1    {w 0.5   l 42.2  segments 3}
-    rd2    {w 0.5   l 21.1  segments 1}
-    rd3    {w 0.5   l 10.55 segments 1}
+    rd0    {w 0.5   l 135   segments 4}
+    rd1    {w 0.5   l 67.5  segments 3}
+    rd2    {w 0.5   l 33.8  segments 1}
+    rd3    {w 0.5   l 16.9  segments 1}
     rg0    {w 0.5   l 73.5  segments 3}
     rg1    {w 0.5   l 73.5  segments 3}
-    rg2    {w 0.5   l 45.9  segments 3}
-    rg3    {w 0.5   l 22.95 segments 1}
+    rg2    {w 0.5   l 73.5  segments 3}
+    rg3    {w 0.5   l 36.75 segments 1}
     cc     {w 40.8  l 40.8}
-    csh    {w 22    l 22}
-    cf     {w 26    l 26}
-    unit   {w 15.2  l 15.2}
+    csh    {w 19    l 19}
+    cf     {w 27    l 27}
+    unit   {w 12    l 12}
 }
 
 # bank rows, bottom to top, inside the ring of dummies (d); the switches run

@@ -44,6 +44,16 @@ if {[catch {exec $python scripts/layout_rules.py build/layout/alrim_core.gds 2>@
     incr passed
 }
 
+# the kit's antenna rules on the drawn core, which signoff leaves out
+if {[catch {exec make -s antenna 2>@1} log]} {
+    puts $log
+    puts "test: antenna rules on alrim_core failed"
+    incr failed
+} else {
+    puts $log
+    incr passed
+}
+
 # signoff, each configuration whole, side by side
 proc collect {channel} {
     append ::run_output($channel) [read $channel]

@@ -83,16 +83,16 @@ C {sg13g2_pr/cap_cmim.sym} 600 80 0 0 {name=CF model=cap_cmim w=27e-6 l=27e-6 m=
 C {lab_pin.sym} 600 50 0 0 {name=l35 lab=gate}
 C {lab_pin.sym} 600 110 0 0 {name=l36 lab=rf_in}
 T {fixed part, 1.1 pF, bottom plate on rf_in to keep the gate light} 620 80 0 0 0.2 0.2 {}
-T {bank bit 0, one 350 fF unit, top plate on the gate} 0 200 0 0 0.3 0.3 {}
+T {bank bit 0, one 216 fF unit, top plate on the gate} 0 200 0 0 0.3 0.3 {}
 T {200 kohm gate resistors keep the kit buffers' noise off the switches} -300 220 0 0 0.2 0.2 {}
-T {bits 2 and 3 take 125 and 62.5 kohm, so their 96 and 192 um switches are fully on within the 100 ns before the strobe} -300 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MS0 l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3 takes 100 kohm, so its 120 um switch is fully on within the 100 ns before the strobe} -300 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MS0 l=0.13u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l37 lab=rf_in}
 C {lab_pin.sym} -20 300 0 0 {name=l38 lab=g0}
 C {lab_pin.sym} 20 330 0 0 {name=l39 lab=mid0}
 C {lab_pin.sym} 20 300 0 0 {name=l40 lab=vss}
-T {24 um per unit, 0.07 um per fF, which keeps the switches' loss inside the noise budget} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 170 0 0 {name=RD0 w=0.5e-6 l=84.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {15 um per unit, 0.07 um per fF, which keeps the switches' loss inside the noise budget} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 170 0 0 {name=RD0 w=0.5e-6 l=135e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 140 0 0 {name=lr0a lab=mid0}
 C {lab_pin.sym} 200 200 0 0 {name=lr0b lab=foot0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MD0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -111,16 +111,16 @@ C {lab_pin.sym} 1280 260 0 0 {name=li0f lab=b0}
 C {lab_pin.sym} 1320 290 0 0 {name=li0g lab=b0_b}
 C {lab_pin.sym} 1320 260 0 0 {name=li0h lab=vdd}
 T {pull-down resistor, 80 ns with the unit, switched off while its bit is on so that it adds no noise at rf_in} 220 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CU0 model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CU0 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 270 0 0 {name=l43 lab=gate}
 C {lab_pin.sym} 400 330 0 0 {name=l44 lab=mid0}
 T {bank bit 1, two units, switch scaled as bit 0} 0 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MS1 l=0.13u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MS1 l=0.13u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l45 lab=rf_in}
 C {lab_pin.sym} -20 500 0 0 {name=l46 lab=g1}
 C {lab_pin.sym} 20 530 0 0 {name=l47 lab=mid1}
 C {lab_pin.sym} 20 500 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/rhigh.sym} 200 370 0 0 {name=RD1 w=0.5e-6 l=42.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 370 0 0 {name=RD1 w=0.5e-6 l=67.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 340 0 0 {name=lr1a lab=mid1}
 C {lab_pin.sym} 200 400 0 0 {name=lr1b lab=foot1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -138,19 +138,19 @@ C {lab_pin.sym} 1320 430 0 0 {name=li1e lab=vdd}
 C {lab_pin.sym} 1280 460 0 0 {name=li1f lab=b1}
 C {lab_pin.sym} 1320 490 0 0 {name=li1g lab=b1_b}
 C {lab_pin.sym} 1320 460 0 0 {name=li1h lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CU1A model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CU1A model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 470 0 0 {name=l51 lab=gate}
 C {lab_pin.sym} 400 530 0 0 {name=l52 lab=mid1}
-C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=CU1B model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=CU1B model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 470 0 0 {name=l53 lab=gate}
 C {lab_pin.sym} 500 530 0 0 {name=l54 lab=mid1}
 T {bank bit 2, four units, switch scaled as bit 0} 0 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MS2 l=0.13u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MS2 l=0.13u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l55 lab=rf_in}
 C {lab_pin.sym} -20 700 0 0 {name=l56 lab=g2}
 C {lab_pin.sym} 20 730 0 0 {name=l57 lab=mid2}
 C {lab_pin.sym} 20 700 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/rhigh.sym} 200 570 0 0 {name=RD2 w=0.5e-6 l=21.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 570 0 0 {name=RD2 w=0.5e-6 l=33.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 540 0 0 {name=lr2a lab=mid2}
 C {lab_pin.sym} 200 600 0 0 {name=lr2b lab=foot2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -168,25 +168,25 @@ C {lab_pin.sym} 1320 630 0 0 {name=li2e lab=vdd}
 C {lab_pin.sym} 1280 660 0 0 {name=li2f lab=b2}
 C {lab_pin.sym} 1320 690 0 0 {name=li2g lab=b2_b}
 C {lab_pin.sym} 1320 660 0 0 {name=li2h lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 400 700 0 0 {name=CU2A model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 700 0 0 {name=CU2A model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 670 0 0 {name=l61 lab=gate}
 C {lab_pin.sym} 400 730 0 0 {name=l62 lab=mid2}
-C {sg13g2_pr/cap_cmim.sym} 500 700 0 0 {name=CU2B model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 700 0 0 {name=CU2B model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 670 0 0 {name=l63 lab=gate}
 C {lab_pin.sym} 500 730 0 0 {name=l64 lab=mid2}
-C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CU2C model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CU2C model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 670 0 0 {name=l65 lab=gate}
 C {lab_pin.sym} 600 730 0 0 {name=l66 lab=mid2}
-C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=CU2D model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=CU2D model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 670 0 0 {name=l67 lab=gate}
 C {lab_pin.sym} 700 730 0 0 {name=l68 lab=mid2}
 T {bank bit 3, eight units, switch scaled as bit 0} 0 800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MS3 l=0.13u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MS3 l=0.13u w=120u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l69 lab=rf_in}
 C {lab_pin.sym} -20 900 0 0 {name=l70 lab=g3}
 C {lab_pin.sym} 20 930 0 0 {name=l71 lab=mid3}
 C {lab_pin.sym} 20 900 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/rhigh.sym} 200 770 0 0 {name=RD3 w=0.5e-6 l=10.55e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 770 0 0 {name=RD3 w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 740 0 0 {name=lr3a lab=mid3}
 C {lab_pin.sym} 200 800 0 0 {name=lr3b lab=foot3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=MD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -204,28 +204,28 @@ C {lab_pin.sym} 1320 830 0 0 {name=li3e lab=vdd}
 C {lab_pin.sym} 1280 860 0 0 {name=li3f lab=b3}
 C {lab_pin.sym} 1320 890 0 0 {name=li3g lab=b3_b}
 C {lab_pin.sym} 1320 860 0 0 {name=li3h lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CU3A model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CU3A model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 870 0 0 {name=l75 lab=gate}
 C {lab_pin.sym} 400 930 0 0 {name=l76 lab=mid3}
-C {sg13g2_pr/cap_cmim.sym} 500 900 0 0 {name=CU3B model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 900 0 0 {name=CU3B model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 870 0 0 {name=l77 lab=gate}
 C {lab_pin.sym} 500 930 0 0 {name=l78 lab=mid3}
-C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CU3C model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CU3C model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 870 0 0 {name=l79 lab=gate}
 C {lab_pin.sym} 600 930 0 0 {name=l80 lab=mid3}
-C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CU3D model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CU3D model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 870 0 0 {name=l81 lab=gate}
 C {lab_pin.sym} 700 930 0 0 {name=l82 lab=mid3}
-C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CU3E model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CU3E model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 870 0 0 {name=l83 lab=gate}
 C {lab_pin.sym} 800 930 0 0 {name=l84 lab=mid3}
-C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CU3F model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CU3F model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 870 0 0 {name=l85 lab=gate}
 C {lab_pin.sym} 900 930 0 0 {name=l86 lab=mid3}
-C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=CU3G model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=CU3G model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 870 0 0 {name=l87 lab=gate}
 C {lab_pin.sym} 1000 930 0 0 {name=l88 lab=mid3}
-C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=CU3H model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=CU3H model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 870 0 0 {name=l89 lab=gate}
 C {lab_pin.sym} 1100 930 0 0 {name=l90 lab=mid3}
 C {sg13g2_pr/rhigh.sym} -200 300 0 0 {name=RG0 w=0.5e-6 l=73.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -234,9 +234,9 @@ C {lab_pin.sym} -200 330 0 0 {name=lg0b lab=g0}
 C {sg13g2_pr/rhigh.sym} -200 500 0 0 {name=RG1 w=0.5e-6 l=73.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 470 0 0 {name=lg1a lab=b1}
 C {lab_pin.sym} -200 530 0 0 {name=lg1b lab=g1}
-C {sg13g2_pr/rhigh.sym} -200 700 0 0 {name=RG2 w=0.5e-6 l=45.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -200 700 0 0 {name=RG2 w=0.5e-6 l=73.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 670 0 0 {name=lg2a lab=b2}
 C {lab_pin.sym} -200 730 0 0 {name=lg2b lab=g2}
-C {sg13g2_pr/rhigh.sym} -200 900 0 0 {name=RG3 w=0.5e-6 l=22.95e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -200 900 0 0 {name=RG3 w=0.5e-6 l=36.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 870 0 0 {name=lg3a lab=b3}
 C {lab_pin.sym} -200 930 0 0 {name=lg3b lab=g3}
