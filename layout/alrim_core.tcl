@@ -43,20 +43,21 @@ set pattern {
 }
 
 # Path resistance from the rf_in label through each bit to the inverter's gate
-# contacts, counted by hand at these sizes: every via cut at 9 ohm (TopVia1 and
-# TopVia2 too, whose ITF values are 2.2 and 1.1 ohm), metal at the sheet values
-# of the kit's typical ITF (Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1
-# 0.018, TopMetal2 0.011 ohm a square). Switch fingers and capacitor plates are
-# the devices' own. A bit takes the bus and the gate mesh to its farthest unit
-# at its whole current, its units' own paths in parallel, and the shared lead.
-#   unit: rf_in stub 0.09, bus vias to metal1 4 x 384 cuts 0.09, drain Via1
-#     36 cuts 0.25, pad Via2 to Via4 3 x 126 cuts 0.21, metal 0.06: 0.70 ohm
-#   lead: mesh exit 0.03, TopVia2 2 x 96 cuts 0.19, TopVia1 114 cuts 0.08,
-#     Via4 to Via2 3 x 476 cuts 0.06, Via1 167 cuts 0.05: 0.41 ohm
-#   bit 0: bus 0.18, one unit 0.70, mesh 0.10, lead 0.41: 1.39 ohm
-#   bit 1: bus 0.23, two units 0.35, mesh 0.12, lead 0.41: 1.11 ohm
-#   bit 2: bus 0.32, four units 0.18, mesh 0.34, lead 0.41: 1.25 ohm
-#   bit 3: bus 0.36, eight units 0.09, mesh 0.36, lead 0.41: 1.22 ohm
+# contacts at these sizes: every via cut at 9 ohm (TopVia1 and TopVia2 too,
+# whose ITF values are 2.2 and 1.1 ohm), metal at the sheet values of the kit's
+# typical ITF (Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018, TopMetal2
+# 0.011 ohm a square). Switch fingers and capacitor plates are the devices' own.
+# A bit takes the bus and the gate mesh to its farthest unit at its whole
+# current, its units' own paths in parallel, and the shared lead. The mesh is
+# the topmetal1 from that unit's plate to the topvia2 array, solved on a grid.
+#   unit: source stubs 0.05, bus vias to metal1 4 x 456 cuts 0.08, drain Via1
+#     38 cuts 0.24, pad Via2 to Via4 3 x 162 cuts 0.17, metal 0.07: 0.61 ohm
+#   lead: TopVia2 2 x 78 cuts 0.23, TopVia1 87 cuts 0.10, Via4 to Via2
+#     3 x 371 cuts 0.07, Via1 147 cuts 0.06, metal 0.02: 0.48 ohm
+#   bit 0: bus 0.22, one unit 0.61, mesh 0.08, lead 0.48: 1.39 ohm
+#   bit 1: bus 0.28, two units 0.31, mesh 0.10, lead 0.48: 1.17 ohm
+#   bit 2: bus 0.39, four units 0.15, mesh 0.23, lead 0.48: 1.25 ohm
+#   bit 3: bus 0.44, eight units 0.08, mesh 0.25, lead 0.48: 1.25 ohm
 
 set root [file normalize [file dirname [info script]]/..]
 set out $root/build/layout
