@@ -586,6 +586,7 @@ foreach {device generator} {md sg13_lv_nmos mi_n sg13_lv_nmos mi_p sg13_lv_pmos}
 set nmos_gate [expr {$field_bottom - 1.0 - max([lindex [dict get $heights md] 0], [lindex [dict get $heights mi_n] 0])}]
 set nmos_bottom [expr {$nmos_gate - max([lindex [dict get $heights md] 1], [lindex [dict get $heights mi_n] 1])}]
 set pmos_gate [expr {$nmos_bottom - 1.5 - [lindex [dict get $heights mi_p] 0]}]
+# switch, inverter and their gate stacks side by side
 set device_span [expr {[dict get $widths md] + 1.0 + 0.5 + [dict get $widths mi_n] + 1.0 + 0.1}]
 
 proc source_to_ring {placed} {
@@ -595,6 +596,9 @@ proc source_to_ring {placed} {
 
 set right [expr {$field_left - 1.0}]
 foreach bit {0 1 2 3} {
+    if {[size rd$bit segments] % 2 == 0 || [size rg$bit segments] % 2 == 0} {
+        error "rd$bit and rg$bit need odd segment counts, which end them at the bottom"
+    }
     set width [expr {max([field_width rd$bit] + 1.0 + [field_width rg$bit], $device_span)}]
     set left [expr {$right - $width}]
     lassign [field_resistor rd$bit $right] rd_a rd_b
@@ -621,15 +625,14 @@ foreach bit {0 1 2 3} {
         source_to_ring $placed
     }
     foreach placed [list $switch $inverter_n] {
-        lassign [dict get $placed ring] ring_left ring_bottom ring_right ring_top
         set x [dict get $placed x]
-        rect m1 [expr {$x - 0.15}] $ring_top [expr {$x + 0.15}] $bar_y
+        rect m1 [expr {$x - 0.15}] [lindex [dict get $placed ring] 3] [expr {$x + 0.15}] $bar_y
     }
     lassign [dict get $inverter_p ring] ring_left rail_y
     stack 1 4 [dict get $inverter_p x] $rail_y
     lappend rail_points [dict get $inverter_p x]
 
-    # bk from rg's foot to both inverter gates
+    # bk from rg's lower end to both inverter gates
     lassign [lead $rg_b 1.2] bx by
     port_label b$bit m2 $bx $by
     lassign [dict get $inverter_n g] ngx ngy
