@@ -286,3 +286,119 @@ with simulation was read against the circuit.
        small-signal decks (``benches/ac.sp``). Run by hand: the ``technique``
        bench, which reads the same noise figure by its own route and has no
        row.
+
+Review of the signed-off design
+-------------------------------
+
+The design that met every locked row was read and run outside CI: every
+netlist and bench, the layout with the kit's KLayout decks, simulations at
+new seeds and crossings, and the plan's section on the part as the
+microcontroller meets it. R15 to R19 are covered by later work, named in the
+table, and stand in ``signoff/pending`` until it is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R9
+     - The power-up benches held iref at 10 uA from t = 0. With iref ramped
+       with vdd, det was still settling at the strobes, and calibration
+       chose code 8 against a best of 5 at ss_cold (S11 -12.0 dB).
+     - high
+     - Every power-up bench ramps iref with vdd (``benches/powerup.inc``).
+       A transmission gate shorts vbn's filter while fast is high. The
+       start-up search watches vbp, vbn and the follower's sink beside the
+       PMOS gate, and the bias settles within the bias wait.
+     - Run now: ``system.startup_ns`` (startup row) and ``cal.code_error``
+       (the cal_code row, the chosen code within one code of the best swept
+       code) at every corner.
+   * - R10
+     - With the kit's ESD pair and 50 fF of pad at rf_in the best code moved
+       from 8 to 4 at tt, and only codes 2 to 5 met -10 dB at ss_cold.
+     - high
+     - The pad and ESD pair are in every bench through one include
+       (``benches/pad.inc``). The fixed capacitor went from 1.63 to 1.1 pF,
+       the gate shunt from 0.73 to 0.55 pF and the feedback resistor from
+       13.5 to 16.6 kohm, centred on the extracted core.
+     - Run now: the bank_centre row (best code within 2 to 13 at every
+       corner) and the bank_pad row (within 1 to 14 with 0 and 150 fF of pad
+       at tt, ss_cold and ss_hot_bcs) of ``bank``; ``cal`` prints the best
+       code and the codes that meet -10 dB. Run by hand: the crossings
+       (design notes).
+   * - R11
+     - Each switch reached rf_in through single Via2 to Via4 cuts and long
+       thin runs, about 50 ohm for bit 3 and 68 ohm for bit 0.
+     - high
+     - Each unit's switch sits beside it, with via arrays at every change of
+       layer and wide runs. The layout script counts 1.1 to 1.4 ohm from
+       rf_in through each bit to the gate.
+     - The count in ``layout/alrim_core.tcl``. Run by hand: ``make rc``, the
+       calibration at ss_hot_bcs with the core's wire resistance extracted
+       (design notes).
+   * - R12
+     - The inverter NMOS gate broke the kit's antenna rule Ant.b (ratio 498
+       against 200), and signoff runs no antenna rules on drawn blocks.
+     - high
+     - The dummies are tied to vss and a TopMetal2 jumper joins the gate
+       mesh to the inverter. The kit's antenna rules run unchanged through
+       ``layout/antenna.drc`` and find no marker. signoff takes no own deck
+       in a configuration of kind analog, so the item is listed as a tool
+       item in ``signoff/pending``.
+     - Run now: ``make antenna`` in ``make test``, and fault_antenna of
+       ``signoff/alrim_core.toml``, whose test runs the same deck on a clean
+       copy and on a copy with the jumper removed.
+   * - R13
+     - The inverter PMOS was 200.1 um in the layout and 200 um in the
+       schematic.
+     - medium
+     - 32 fingers of 6.25 um in both.
+     - Run now: lvs of ``signoff/alrim_core.toml``.
+   * - R14
+     - The replica was one 7.7 um finger at another drain voltage than the
+       inverter, so the receive current moved from 0.476 to 0.648 mA over the
+       corners and reached about 0.64 mA at three sigma.
+     - medium
+     - Six fingers of the inverter's geometry beside it in alrim_core, fed
+       50 uA from alrim_bias, with a servo that holds the replica's drain at
+       the inverter's output. The follower's sink was raised to 200 uA for
+       IIP3 at ss_cold and the inverter lowered to about 265 uA.
+     - Run now: rx_current_spread (within 5 percent of tt at every corner)
+       and rx_current_mismatch (mean plus three sigma of 30 samples under
+       0.6 mA) of ``current``, servo_stability of ``stab``, and the noise
+       figure at ss_hot_bcs in ``cal``.
+   * - R15
+     - The calibration's decisions are judged without noise, and a hand
+       estimate puts det less hold near 2.4 mV at three sigma.
+     - medium
+     - Later work: .noise of det and the preamplifier at tt and ss_hot_bcs,
+       in the calibration budget.
+     - Open in ``signoff/pending``.
+   * - R16
+     - The detector, comparator, ac and technique benches have no row, so
+       ``signoff run`` never runs them, and this table called them "Run now".
+     - medium
+     - This table now says "Run by hand" for them. Rows of the project's own
+       for the comparator, detector, hold and technique are later work.
+     - Open in ``signoff/pending``.
+   * - R17
+     - A power-up or reset while asleep would calibrate a dead amplifier.
+     - high
+     - Later work: alrim_cal keeps the amplifier awake from rst_n's release
+       until done.
+     - Open in ``signoff/pending``.
+   * - R18
+     - Asleep, the mirrors would still draw the reference.
+     - high
+     - Later work: every mirror leg opened by a series switch.
+     - Open in ``signoff/pending``.
+   * - R19
+     - A low-gain mode that only loses ahead of the gate cannot reach an
+       IIP3 of -5 dBm.
+     - high
+     - Later work: a capacitive divider at the gates in low gain.
+     - Open in ``signoff/pending``.

@@ -21,7 +21,7 @@ set sizes {
     rf     {w 0.5   l 32    segments 3}
     rb     {w 0.5   l 9.9   segments 1}
     rpd    {w 0.5   l 75    segments 3}
-    rd0    {w 0.5   l 135   segments 4}
+    rd0    {w 0.5   l 135   segments 5}
     rd1    {w 0.5   l 67.5  segments 3}
     rd2    {w 0.5   l 33.8  segments 1}
     rd3    {w 0.5   l 16.9  segments 1}
