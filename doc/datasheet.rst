@@ -12,12 +12,13 @@ Block diagram
 
 ::
 
-     antenna    off chip           alrim_core                      alrim_buffer
-     50 ohm --[109 nH, Q 30]--+--[bank b3..b0]--+--gate--[inverter]--out--[follower]--+-- rf_out
-                            rf_in               +--[Rf rppd]---------+                  |  200 fF
-     iref 10 uA --> alrim_bias --> vbp (inverter), vbn (follower), detector and comparator bias
-                                                                                         |
-          +--------------------------------- det <-- alrim_detector <--------------------+
+     antenna    off chip            pad, ESD   alrim_core                      alrim_buffer
+     50 ohm --[109 nH, Q 30]--------+--[bank b3..b0]--+--gate--[inverter]--out--[follower]--+-- rf_out
+                                  rf_in               +--[Rf rppd]---------+                  |  200 fF
+                                                       replica --rep--+    |                  |
+     iref 10 uA --> alrim_bias (replica servo) --> vbp (inverter), vbn (follower), detector and comparator bias
+                                                                                              |
+          +--------------------------------- det <-- alrim_detector <-------------------------+
           |                                   |
           +--> alrim_comparator x2 <-- hold <-- alrim_trackhold
                   | better, worse                   ^ track
@@ -27,38 +28,92 @@ Block diagram
 Signal path
 -----------
 
-The input is a series RLC match: the off-chip coil, an on-chip capacitor bank,
-and the input of a current-reuse inverter with a 0.73 pF shunt capacitor. The
-match raises the voltage at the inverter's gates above half the source's
-open-circuit voltage by its loaded Q, 11.3 dB at tt and code 8 in an AC run
-of the extracted core made by hand.
+The input is a series RLC match: the off-chip coil, the bond pad with the
+kit's 2 kV ESD pair, an on-chip capacitor bank, and the input of a
+current-reuse inverter with a 0.55 pF shunt capacitor. The match raises the
+voltage at the inverter's gates above half the source's open-circuit voltage
+by its loaded Q.
 
-The inverter is an NMOS of 140/0.13 um and a PMOS of 200/0.13 um, both in weak
-inversion, sharing about 370 uA, the receive current of 0.56 mA at tt less
-the buffer's and the bias block's. The PMOS gate is AC coupled through 2.5 pF and
-biased from the replica voltage vbp through 27 kohm, which a switch shorts
-while fast is high. An rppd feedback resistor of about 13.5 kohm from the
-output to the NMOS gate sets the input resistance and holds the NMOS at the
-current that the PMOS mirrors. The inverter's load is the buffer's gate-bias
-resistor of about 650 ohm behind an 8 pF coupling capacitor, so the inverter
-gives 13.8 dB from gate to output in the same run, and the buffer about
--1.6 dB. The buffer is an NMOS source follower of 60/0.13 um on a sink
-of 14 times the bias diode, which carries about 170 uA at tt (an operating-point
-run made by hand). Its least drain current while the tone is
-on is 78 to 87 uA in ``system``, so it never cuts off.
+The inverter is an NMOS of 140/0.13 um and a PMOS of 200/0.13 um (32 fingers
+of 6.25 um), both in weak inversion, sharing about 265 uA. The PMOS gate is
+AC coupled through 2.5 pF and biased from vbp through 27 kohm, which a switch
+shorts while fast is high. An rppd feedback resistor of about 16.6 kohm from
+the output to the NMOS gate sets the input resistance and holds the NMOS at
+the current that the PMOS carries. The inverter's load is the buffer's
+gate-bias resistor of about 650 ohm behind an 8 pF coupling capacitor. The
+buffer is an NMOS source follower of 60/0.13 um on a sink of 20 fingers of
+the bias diode, 200 uA. Its least drain current while the tone is on is
+@FOLLOWER@ uA in ``system``, so it never cuts off.
+
+Bias
+----
+
+The inverter's current is set by a replica of its PMOS: six fingers of the
+same 6.25 um geometry, placed beside it in alrim_core in the same n-well.
+alrim_bias sinks 50 uA (five fingers of the 1 um reference diode) from the
+replica's drain (rep), and a servo drives vbp until rep sits at the
+inverter's output. The replica then sees the inverter PMOS's gate-source and
+drain-source voltages, and the inverter carries 32/6 of its current at
+every corner and supply. The servo is an NMOS pair of 10/1 um on a 4.6 uA
+tail with a PMOS mirror load and 2 pF from vbp to vdd. It reads the output
+through 200 kohm, which keeps the tone off it.
+
+The follower's sink is mirrored from the same diode through a 200 kohm and
+2 pF filter (vbn), which a transmission gate shorts while fast is high, so
+that the sink settles within the bias wait. Every mirror leg is made of
+fingers of the diode's own width. The reference current ramps with the
+supply at power-up, as the microcontroller's does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+@BIASTABLE@
+
+On 30 fixed-seed mismatch samples at tt the receive current has a mean of
+@MEAN@ mA and a sigma of @SIGMA@ mA, so its mean plus three sigma is @3SIGMA@ mA
+(at most 0.6 mA, a row of the project's own).
+
+Input as bonded
+---------------
+
+rf_in reaches the coil through a bond pad and ESD protection. Every bench
+puts the kit's diodevdd_2kv to vdd and diodevss_2kv to vss (about 30 fF each
+at 0 V) and 50 fF of pad at rf_in (``benches/pad.inc``). The kit's bondpad
+model is empty, so the pad is an estimated load (``cparasitic``) like the
+wire loads. The bank is centred for them, and for a pad of 0 to 150 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code of highest small-signal gain (``bank``, extracted)
+     - Limit (the project's own)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+@BANKTABLE@
 
 Why the bank is on chip and the coil off chip
 ---------------------------------------------
 
 The match's centre frequency follows the MIM capacitance (plus or minus
 10 percent between the kit's capacitor corners, on the series and the shunt
-capacitors alike) and the inverter's input capacitance. At the fixed reset
-code 8 the worst S11 over the band reaches -12.0 dB at ss_cold and -13.5 dB at
-ss_hot_bcs, against -19.2 dB at tt. The series capacitor is therefore a 4-bit
-binary bank of 216 fF cap_cmim units, each bit switched by an sg13_lv NMOS
-(15 um a unit) on the rf_in side, beside a fixed 1.63 pF. Every capacitor has
-its top plate on the gate. On the extracted core the best code lies between 5
-and 12 at the five corners and the crossings, inside codes 1 to 14.
+capacitors alike), the inverter's input capacitance and the pad. The series
+capacitor is therefore a 4-bit binary bank of 216 fF cap_cmim units, each bit
+switched by an sg13_lv NMOS (15 um a unit) on the rf_in side, beside a fixed
+1.1 pF. Every capacitor has its top plate on the gate. Each bit's middle node
+has a high-value pull-down (80 ns with its units) through an NMOS switch that
+is off while the bit is on, so that an on bit adds no pull-down noise at
+rf_in. At the reset code 8 the worst S11 over the band reaches @S11UNCAL@ dB
+across the corners.
 
 The 109 nH coil stays off chip as a lumped model with a Q of 30 (9.2 ohm in
 series). An on-chip spiral of that value would be far larger than the rest of
@@ -183,13 +238,13 @@ Ports
      - Description
    * - rf_in
      - in
-     - pad behind the off-chip coil, 200 kohm to vss on chip
+     - bond pad behind the off-chip coil, with the kit's 2 kV ESD pair and 200 kohm to vss on chip
    * - rf_out
      - out
      - buffer output, 200 fF load
    * - iref
      - in
-     - 10 uA reference current from the bench
+     - 10 uA reference current, ramping with vdd at power-up
    * - clk
      - in
      - 20 MHz clock, through a kit buffer
@@ -253,429 +308,54 @@ open-circuit voltage.
 Layout
 ------
 
-alrim_core (the inverter, its feedback resistor and the bank) is drawn by
-``layout/alrim_core.tcl``, a Magic script that places the kit's device
-generators from one table of sizes that matches the schematic. It measures
-about 36000 um2 and passes the kit's DRC, LVS in netgen and extraction in
+alrim_core (the inverter, its replica, its feedback resistor and the bank) is
+drawn by ``layout/alrim_core.tcl``, a Magic script that places the kit's
+device generators from one table of sizes that matches the schematic. It
+measures @AREA@ um2 and passes the kit's DRC, LVS in netgen and extraction in
 ``signoff run signoff/alrim_core.toml``.
 
 .. image:: alrim_core_layout.png
 
 The bank's 15 units sit in a common-centroid array of two rows inside a ring
-of dummy units, with each bit's switch on its own bus beside the array. The
-dummies have both plates on the gate. The inverter's fingers are interleaved
-with all drains on one Metal2 strap. The feedback resistor is an rppd with
-'bar 0', the long rhigh resistors are straight segments in series, rf_in is a
-3 um Metal5 strap and the gate a Metal6 mesh over the units' top plates. The
-project's own rule script (``make rules``) measures LU.b and the wide-metal
-spacing on the core's GDS. The extraction adds 167 fF to the gate and 99 fF to
-rf_in.
+of dummy units, whose plates are tied to vss. Each unit's share of its bit's
+switch sits beside it in a channel between the rows, and the sources run
+straight into a 6 um rf_in bus on Metal1 to Metal5. Every change of layer on
+rf_in, the gate, the middle nodes and the switches is a via array. The
+script's comments count the resistance from rf_in through each bit to the
+inverter's gate at 1.17 to 1.39 ohm, with every via cut at 9 ohm and the
+metal at the kit's typical sheet values, not counting the switch fingers'
+own source and drain metal. A TopMetal2 jumper joins the gate mesh to the
+inverter, so the bank's TopMetal1 does not count toward the inverter gates'
+antenna ratio. The replica's six fingers sit beside the inverter PMOS's 32 in
+one n-well. Each bit's pull-down resistor, its switch and its inverter sit in
+a field beside the bank.
+
+Three of the project's own checks run on the core's GDS in ``make test``:
+``make rules`` measures LU.b and the wide-metal spacing, and ``make antenna``
+runs the kit's antenna rules (``layout/antenna.drc``), which find no marker.
+signoff's drawn checks leave antennas out and take no own deck in a
+configuration of this kind, so the antenna check is the project's.
 
 Performance
 -----------
 
 The rows are taken on the extracted core at the code that calibration chose
-at each corner, with the other cells as schematics. Extracted figures come
-from ``signoff run signoff/alrim.toml --release`` at commit f746595, whose
-last line was SIGNOFF PASS. Its circuits are those of the ``.ci/run`` at
-commit 301d83f, and every figure but the noise figures and the model's
-repeats that run. Schematic figures come from the runs of ``make schematic``
-(``signoff sim`` with ``--schematic``): cal and stab at commit 94d3858 and
-system at commit f3631e2, whose circuits and benches are those of 301d83f but
-for the start-up search of ``system`` in 94d3858. The receive current is
-bounded at tt only and is printed at every corner. The calibration's mismatch
-row on 8 fixed-seed samples at tt reads a shortfall of 0 to 0.048 dB (at most
-0.5 dB) on the extracted core. On a mismatch sample ``cal`` prints only the
-figures of its own transient. The plan's budgets are marked "plan", and the
-specification's rows have their limits.
+at each corner, with the other cells as schematics with their estimated wire
+loads. Every figure below comes from ``signoff run signoff/alrim.toml`` at
+commit @COMMIT@, whose last line was SIGNOFF PASS. The receive current is bounded
+at tt only and is printed at every corner. The calibration's mismatch row on
+8 fixed-seed samples at tt reads a shortfall of @MMSHORT@ dB (at most 0.5 dB).
+On a mismatch sample ``cal`` prints only the figures of its own transient.
+The plan's budgets are marked "plan", the specification's rows have their
+limits, and rows of the project's own are marked "own". The schematic was not
+rerun with this design, and no schematic figures are given.
 
-The noise figures were read with the antenna's noise at 290 K. The
-schematic's noise figures were read before that fix, with the antenna at
-317 K (design notes, "Noise temperature of the antenna"), so they read about
-0.05 to 0.2 dB low and were not rerun.
-
-The bank is centred for the extracted core. The schematic carries no wire
-loads, so without the core's wiring its best code sits near the top of the
-bank, and at ss_hot_bcs even code 15 is short of the match: S11 reads -9.1 dB
-and the noise figure 3.52 dB there on the schematic (antenna at 317 K),
-against -26.5 dB and 3.34 dB on the extracted core. The schematic figures are
-shown for comparison only.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Specification
-     - Source, bench
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - ss_hot_bcs
-   * - Gain at 403.5 MHz, calibrated code (dB)
-     - at least 18
-     - extracted, ``cal``
-     - 23.48
-     - 22.91
-     - 23.73
-     - 24.03
-     - 21.92
-   * - Gain at 403.5 MHz, calibrated code (dB)
-     - at least 18
-     - schematic, ``cal``
-     - 24.49
-     - 24.03
-     - 24.81
-     - 24.78
-     - 22.41
-   * - Gain at the reset code 8, uncalibrated (dB)
-     - no limit
-     - extracted, ``cal``
-     - 23.52
-     - 22.83
-     - 23.57
-     - 24.07
-     - 21.83
-   * - Gain at the reset code 8, uncalibrated (dB)
-     - no limit
-     - schematic, ``cal``
-     - 24.01
-     - 23.76
-     - 24.68
-     - 24.16
-     - 21.44
-   * - Worst S11 over 401 to 406 MHz, calibrated (dB)
-     - at most -10
-     - extracted, ``cal``
-     - -22.2
-     - -19.9
-     - -22.0
-     - -21.3
-     - -26.5
-   * - Worst S11 over 401 to 406 MHz, calibrated (dB)
-     - at most -10
-     - schematic, ``cal``
-     - -20.1
-     - -20.7
-     - -24.3
-     - -14.0
-     - -9.1
-   * - Worst S11, uncalibrated (dB)
-     - no limit
-     - extracted, ``cal``
-     - -19.2
-     - -13.9
-     - -12.0
-     - -24.2
-     - -13.5
-   * - Worst S11, uncalibrated (dB)
-     - no limit
-     - schematic, ``cal``
-     - -8.9
-     - -11.1
-     - -13.8
-     - -7.4
-     - -5.1
-   * - Noise figure at 403.5 MHz, calibrated (dB)
-     - at most 3.5 (stretch 2.5)
-     - extracted, ``cal``
-     - 2.50
-     - 2.96
-     - 2.16
-     - 2.13
-     - 3.34
-   * - Noise figure at 403.5 MHz, calibrated (dB)
-     - at most 3.5 (stretch 2.5)
-     - schematic, ``cal``
-     - 2.44
-     - 2.86
-     - 2.02
-     - 2.18
-     - 3.52
-   * - Noise figure, uncalibrated (dB)
-     - no limit
-     - extracted, ``cal``
-     - 2.45
-     - 2.87
-     - 2.03
-     - 2.15
-     - 3.47
-   * - Noise figure, uncalibrated (dB)
-     - no limit
-     - schematic, ``cal``
-     - 2.68
-     - 3.07
-     - 2.18
-     - 2.36
-     - 3.89
-   * - Code chosen (first, last)
-     - no limit
-     - extracted, ``cal``
-     - 7 (6, 9)
-     - 6 (5, 7)
-     - 5 (3, 8)
-     - 9 (8, 10)
-     - 11 (8, 15)
-   * - Code chosen (first, last)
-     - no limit
-     - schematic, ``cal``
-     - 14 (13, 15)
-     - 12 (9, 15)
-     - 12 (9, 15)
-     - 13 (12, 15)
-     - 14 (13, 15)
-   * - Best code of the forced sweep (small signal)
-     - within 1 to 14 (plan)
-     - extracted, ``cal``
-     - 6 (8)
-     - 5 (6)
-     - 5 (5)
-     - 8 (8)
-     - 10 (12)
-   * - Best code of the forced sweep (small signal)
-     - within 1 to 14 (plan)
-     - schematic, ``cal``
-     - 14 (15)
-     - 13 (14)
-     - 11 (12)
-     - 15 (15)
-     - 15 (15)
-   * - Shortfall against the best swept code (dB)
-     - at most 0.5
-     - extracted, ``cal``
-     - 0.036
-     - 0.008
-     - 0.000
-     - 0.047
-     - 0.023
-   * - Shortfall against the best swept code (dB)
-     - at most 0.5
-     - schematic, ``cal``
-     - 0.000
-     - 0.006
-     - 0.009
-     - 0.050
-     - 0.083
-   * - Detector slope from the forced sweep (mV/dB)
-     - at least 15 (plan)
-     - extracted, ``cal``
-     - 23.8
-     - 24.9
-     - 17.0
-     - 20.8
-     - 16.3
-   * - Detector slope from the forced sweep (mV/dB)
-     - at least 15 (plan)
-     - schematic, ``cal``
-     - 22.6
-     - 24.5
-     - 15.1
-     - 19.6
-     - 16.0
-   * - Tone gain less small-signal gain (dB)
-     - within 0.2 (plan)
-     - extracted, ``cal``
-     - -0.09
-     - -0.12
-     - -0.11
-     - -0.09
-     - -0.10
-   * - Tone gain less small-signal gain (dB)
-     - within 0.2 (plan)
-     - schematic, ``cal``
-     - -0.08
-     - -0.11
-     - -0.12
-     - -0.05
-     - -0.04
-   * - Worst det at a strobe against det settled (mV)
-     - within 0.1 (plan)
-     - extracted, ``cal``
-     - 0.43
-     - -0.66
-     - -0.65
-     - 0.36
-     - 0.18
-   * - Worst det at a strobe against det settled (mV)
-     - within 0.1 (plan)
-     - schematic, ``cal``
-     - 0.24
-     - 0.41
-     - 0.33
-     - 0.22
-     - 0.14
-   * - Worst hold less det at the end of a track (mV)
-     - within 0.1 (plan)
-     - extracted, ``cal``
-     - -0.011
-     - -0.042
-     - -0.049
-     - -0.009
-     - -0.010
-   * - Worst hold less det at the end of a track (mV)
-     - within 0.1 (plan)
-     - schematic, ``cal``
-     - -0.011
-     - -0.043
-     - -0.058
-     - -0.008
-     - -0.008
-   * - Whole circuit from power-up, tone gain (dB)
-     - at least 18
-     - extracted, ``system``
-     - 23.41
-     - 22.82
-     - 23.64
-     - 23.96
-     - 21.85
-   * - Whole circuit from power-up, tone gain (dB)
-     - at least 18
-     - schematic, ``system``
-     - 24.42
-     - 23.94
-     - 24.71
-     - 24.74
-     - 22.38
-   * - Code of the first and second calibration
-     - no limit
-     - extracted, ``system``
-     - 7, 7
-     - 6, 6
-     - 5, 5
-     - 9, 9
-     - 11, 11
-   * - Code of the first and second calibration
-     - no limit
-     - schematic, ``system``
-     - 14, 14
-     - 12, 12
-     - 12, 12
-     - 13, 13
-     - 14, 14
-   * - Calibration done after 90 percent supply (us)
-     - at most 4
-     - extracted, ``system``
-     - 3.31
-     - 3.31
-     - 3.31
-     - 3.31
-     - 3.31
-   * - Calibration done after 90 percent supply (us)
-     - at most 4
-     - schematic, ``system``
-     - 3.31
-     - 3.31
-     - 3.31
-     - 3.31
-     - 3.31
-   * - Core bias settled within 2 percent (ns)
-     - at most 1000
-     - extracted, ``system``
-     - 90
-     - 170
-     - 150
-     - 50
-     - 130
-   * - Core bias settled within 2 percent (ns)
-     - at most 1000
-     - schematic, ``system``
-     - 90
-     - 150
-     - 150
-     - 50
-     - 130
-   * - Receive current from vdd (mA)
-     - at most 0.6 at tt
-     - extracted, ``system``
-     - 0.560
-     - 0.493
-     - 0.476
-     - 0.648
-     - 0.493
-   * - Receive current from vdd (mA)
-     - at most 0.6 at tt
-     - schematic, ``system``
-     - 0.561
-     - 0.494
-     - 0.476
-     - 0.649
-     - 0.493
-   * - Follower's least drain current (uA)
-     - above 0 (plan)
-     - extracted, ``system``
-     - 79
-     - 78
-     - 81
-     - 79
-     - 87
-   * - Follower's least drain current (uA)
-     - above 0 (plan)
-     - schematic, ``system``
-     - 68
-     - 66
-     - 69
-     - 71
-     - 83
-   * - Inverter PMOS's least drain-source voltage (V)
-     - no limit
-     - extracted, ``system``
-     - 0.59
-     - 0.47
-     - 0.40
-     - 0.71
-     - 0.49
-   * - Inverter PMOS's least drain-source voltage (V)
-     - no limit
-     - schematic, ``system``
-     - 0.57
-     - 0.45
-     - 0.38
-     - 0.70
-     - 0.48
-   * - IIP3, tones at 401 and 402 MHz, code of highest gain (dBm)
-     - at least -15
-     - model, ``model``
-     - -10.52
-     - -11.02
-     - -10.84
-     - -11.10
-     - -9.97
-   * - Model's gain less the transistors' at that code (dB)
-     - within 1
-     - model against extracted, ``model``
-     - 0.029
-     - 0.010
-     - 0.021
-     - 0.005
-     - 0.016
-   * - Code of highest gain, small signal
-     - no limit
-     - extracted, ``model``
-     - 8
-     - 6
-     - 5
-     - 8
-     - 12
-   * - Phase margin, worst of 16 codes (deg)
-     - at least 45
-     - extracted, ``stab``
-     - 82.3
-     - 81.6
-     - 79.4
-     - 83.2
-     - 81.1
-   * - Phase margin, worst of 16 codes (deg)
-     - at least 45
-     - schematic, ``stab``
-     - 82.1
-     - 81.3
-     - 79.3
-     - 83.0
-     - 80.9
-
-The model's IIP3 is lowest at ff_cold, the corner of highest gain, where the
-transistors' two-tone transient (``make twotone``) gives -11.16 dBm against
-the model's -11.10 dBm.
+@PERFTABLE@
+The model's IIP3 is lowest at ss_cold, where the inverter's gm, and so the
+gain ahead of the follower, is highest with the current held. The transistors'
+two-tone transient (``make twotone``) was not rerun with this design. It gave
+-11.16 dBm against the model's -11.10 dBm at ff_cold for the earlier design
+(design notes, "Model against the transistors' two tones").
 
 Behavioural model
 -----------------

@@ -644,3 +644,72 @@ and the same 1.1 pF fixed capacitor put the best codes of the five corners
 within 5 to 12, of the crossings within 8 to 9, and with 0 and 150 fF of pad
 within 4 to 12, with the best S11 at least -14.6 dB in every case (scratch
 sweeps of every code on the extracted core).
+
+Stretch rows with the current held
+----------------------------------
+
+The stretch rows ask for 24 dB of gain and a noise figure of 2.5 dB at every
+corner. Three attempts were recorded on the extracted core at commit 02f1959
+with the same benches, the best code by small-signal gain at each corner,
+and the model's IIP3 beside them (scratch copies of the schematics of the
+other cells, ``signoff sim`` of a sweep of every code with .noise at the best
+one, and of ``model``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain, worst to best (dB)
+     - Noise figure, best to worst (dB)
+     - IIP3, worst (dBm)
+   * - 1: the design (buffer load 650 ohm)
+     - 21.83 (ss_hot_bcs) to 23.75 (ss_cold)
+     - 2.14 (ff_cold) to 3.08 (ss_hot_bcs)
+     - -9.81 (ss_cold)
+   * - 2: buffer load 810 ohm
+     - 22.40 to 24.23
+     - 2.12 to 3.01
+     - -10.63 (ss_cold)
+   * - 3: buffer load 970 ohm
+     - 22.84 to 24.57
+     - 2.19 to 3.19
+     - -11.04 (ss_cold)
+
+Each attempt keeps the 3 dB of margin on the IIP3 row, and none reaches
+24 dB at ss_hot_bcs, tt or ss_hot, or 2.5 dB at ss_hot or ss_hot_bcs. Half
+as much load again raises the gain by only 0.9 dB at tt, and it moves the
+best code and the match at the hot corners, where the noise figure rises.
+Earlier attempts on the schematic with a 21 kohm feedback resistor reached
+2.96 dB at ss_hot_bcs. At 85 C with the coil's 0.73 dB the noise figure of 2.5 dB
+leaves 1.8 dB for the amplifier, against 2.3 to 2.4 dB in these attempts,
+so both stretch rows stay printed as unmet.
+
+det at the strobe after a bank step
+-----------------------------------
+
+With the redrawn core and the ramped reference, det at the strobe of code 0
+is within 0.2 mV of its settled value at every corner, so the bias settles
+before the first decision. The codes at which a higher bit turns on read
+lower: @DETCODES@ (``cal`` on the extracted core). At ss_cold det
+dips by about 38 mV some 50 ns after the edge of code 4, where bits 0 and 1
+turn off and bit 2 turns on through its gate resistor, and recovers with the
+detector's two-pole filter, still 5 to 6 mV short at the strobe.
+
+The servo of the bias reads the inverter's output, so a first guess was that
+it carried the step into vbp. A scratch run at ss_cold with the servo's
+reference held by transmission gates from the end of the bias wait to the end
+of calibration read -6.46 mV at code 4 and -2.58 mV at code 8, no better, and
+-8.56 mV at code 0, because the held reference lagged the output. It was not
+kept. Calibration still lands within one code of the best swept code at every
+corner, with a shortfall of at most @SHORT@ dB at the corners and on the
+mismatch samples, and the item stays open in ``signoff/pending`` against the
+plan's 0.1 mV.
+
+Shared includes in command benches
+----------------------------------
+
+The pad's include names the project's root as ``$ROOT``, as every deck does.
+The calibration and model benches write their own decks and run ngspice
+themselves, where ``$ROOT`` was not set, and the first calibration run at
+every corner failed with "Cannot read environmental variable ROOT". The
+benches' shared runner now sets it to the project's root before each run.

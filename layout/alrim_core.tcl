@@ -696,9 +696,9 @@ rect m6 $exit_x [expr {max($exit_low, 2.0 * $cf_y - $cf_top_y)}] [expr {$cf_x - 
 set bar [expr {min($cf_l, $cc_l, $csh_l) / 2.0 - 1.0}]
 rect m6 $cf_x [expr {$channel_y - $bar}] $csh_x [expr {$channel_y + $bar}]
 
-set east [expr {$csh_x + $csh_w / 2.0 + 1.8}]
-wire m5 2.0 $csh_x $csh_y $east $csh_y
-stack 4 5 $east $csh_y
+set east [expr {$csh_x + $csh_w / 2.0 + 3.0}]
+rect m5 $csh_x [expr {$csh_y - 2.0}] [expr {$east + 1.5}] [expr {$csh_y + 2.0}]
+vias 4 [expr {$east - 1.5}] [expr {$csh_y - 2.0}] [expr {$east + 1.5}] [expr {$csh_y + 2.0}]
 
 # gate lead: the mesh reaches the inverter's gate only through topmetal2, so
 # that while topmetal1 is etched the NMOS gate sees none of the bank's plates
@@ -787,6 +787,12 @@ set first_drain(mn) [lindex $xs 0]
 set last_drain(mn) [lindex $xs end]
 set terminal(mn,ring) [list [expr {$mn_right - 0.1}] $mn_tie]
 
+# the source tie strapped up to metal3 along its length, so that the sources
+# reach vss without single cuts in their path
+vias 1 [expr {$mn_left - 0.1}] [expr {$mn_tie - 0.15}] [expr {$mn_right + 0.1}] [expr {$mn_tie + 0.15}]
+vias 2 [expr {$mn_left - 0.1}] [expr {$mn_tie - 0.15}] [expr {$mn_right + 0.1}] [expr {$mn_tie + 0.15}]
+rect m3 [expr {$mn_left - 0.1}] [expr {$mn_tie - 0.15}] [expr {$mn_right + 0.1}] [expr {$mn_tie + 1.2}]
+
 foreach {device cell x y} [list mp $mp_cell $mp_x $mp_y mpr $mpr_cell $mpr_x $mpr_y] {
     set xs [columns $cell $device $x $y]
     lassign [ring_of $cell $x $y] ring_left ring_bottom ring_right ring_top
@@ -798,6 +804,11 @@ foreach {device cell x y} [list mp $mp_cell $mp_x $mp_y mpr $mpr_cell $mpr_x $mp
     gate_bar [expr {[lindex $xs 0] - 0.1}] [expr {[lindex $xs end] + 0.1}] $gate_y 3
     set gate_row($device) [list [lindex $xs 0] [lindex $xs end] $gate_y]
     set ring($device) [list $ring_left $ring_bottom $ring_right $ring_top]
+    if {$device eq "mp"} {
+        vias 1 [expr {$ring_left - 0.15}] [expr {$ring_top - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
+        rect m2 [expr {$ring_left - 0.15}] [expr {$ring_top - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 1.0}]
+        vias 2 [expr {$ring_right - 1.0}] [expr {$ring_top - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 1.0}]
+    }
     set first_drain($device) [lindex $xs 0]
     set last_drain($device) [lindex $xs end]
 }
@@ -810,8 +821,9 @@ port_label rep m2 [expr {($first_drain(mpr) + $last_drain(mpr)) / 2.0}] $inverte
 lassign $gate_row(mp) left right gp_y
 set gp_x [expr {max($left + 1.2, $cc_x - $cc_w / 2.0 + 2.0)}]
 if {$gp_x > $right - 1.0} {error "the pmos gate row does not reach over cc"}
-wire m5 0.82 $gp_x $cc_y $gp_x $gp_y
-stack 3 5 $gp_x $gp_y
+wire m5 1.6 $gp_x $cc_y $gp_x $gp_y
+vias 3 [expr {$gp_x - 0.8}] [expr {$gp_y - 0.5}] [expr {$gp_x + 0.8}] [expr {$gp_y + 0.5}]
+vias 4 [expr {$gp_x - 0.8}] [expr {$gp_y - 0.5}] [expr {$gp_x + 0.8}] [expr {$gp_y + 0.5}]
 
 # fast-settle gate right of the replica, gates at the top, led out to the left
 set x [expr {$mpr_x + [lindex $mpr_bbox 2] + 1.5}]
@@ -885,21 +897,30 @@ foreach device {mn mp mpr mfp mfn mip min rb rf} {
 set highest [expr {max($highest, $top(rf), $top(rb))}]
 # each track spans its own members only, which keeps the gate-only net fast
 # well inside the kit's antenna ratio
+# vss and vdd carry the inverter's current, so their drops and tracks are wide
+set track_width {vss 2.0 vdd 2.0}
 set track_y [expr {$highest + 1.5}]
 foreach {net members} $nets {
+    set width [expr {[dict exists $track_width $net] ? [dict get $track_width $net] : 0.4}]
+    set track_y [expr {$track_y + $width / 2.0 - 0.2}]
     set xs {}
     foreach member $members {
         lassign $terminal($member) px py
-        wire m3 0.3 $px $py $px $track_y
-        stack 3 4 $px $track_y
+        if {$width > 0.4 && $member in {mn,ring mp,ring mpr,ring}} {
+            wire m3 $width $px $py $px $track_y
+            vias 3 [expr {$px - $width / 2.0}] [expr {$track_y - $width / 2.0}] [expr {$px + $width / 2.0}] [expr {$track_y + $width / 2.0}]
+        } else {
+            wire m3 0.3 $px $py $px $track_y
+            stack 3 4 $px $track_y
+        }
         lappend xs $px
     }
     set xs [lsort -real $xs]
     set span_left($net) [expr {[lindex $xs 0] - 0.2}]
     set span_right($net) [expr {[lindex $xs end] + 0.2}]
-    wire m4 0.4 $span_left($net) $track_y $span_right($net) $track_y
+    wire m4 $width $span_left($net) $track_y $span_right($net) $track_y
     set net_track($net) $track_y
-    set track_y [expr {$track_y + 0.9}]
+    set track_y [expr {$track_y + $width / 2.0 + 0.7}]
 }
 foreach net {vdd vbp fast} {
     port_label $net m4 $span_left($net) $net_track($net)
@@ -911,9 +932,10 @@ path m4 0.6 [list $vdd_x $rail_y $vdd_x $net_track(vdd) $span_left(vdd) $net_tra
 # vss on metal4 round the east and south to the dummies' metal5
 set south [expr {$bank_bottom - 3.5}]
 set link_x [expr {[column_x 0] + $pitch_x / 2.0}]
-path m4 0.6 [list $span_right(vss) $net_track(vss) $east $net_track(vss) $east $south $link_x $south $link_x [row_y 0]]
+path m4 3.0 [list $east $net_track(vss) $east $south $link_x $south $link_x [row_y 0]]
+path m4 2.0 [list $span_right(vss) $net_track(vss) $east $net_track(vss)]
 stack 4 5 $link_x [row_y 0]
-port_label vss m4 $link_x $south
+port_label vss m4 $span_left(vss) $net_track(vss)
 
 gds write $out/alrim_core.gds
 quit -noprompt

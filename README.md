@@ -9,12 +9,13 @@ series RLC match whose capacitor is an on-chip 4-bit cap_cmim bank, and a
 power-up calibration tunes the bank to the peak of a 403.5 MHz tone.
 
 ```
- antenna    off chip           alrim_core                      alrim_buffer
- 50 ohm --[109 nH, Q 30]--+--[bank b3..b0]--+--gate--[inverter]--out--[follower]--+-- rf_out
-                        rf_in               +--[Rf rppd]---------+                  |  200 fF
- iref 10 uA --> alrim_bias --> vbp (inverter), vbn (follower), detector and comparator bias
-                                                                                     |
-      +--------------------------------- det <-- alrim_detector <--------------------+
+ antenna    off chip        pad, ESD    alrim_core                      alrim_buffer
+ 50 ohm --[109 nH, Q 30]-----+--[bank b3..b0]--+--gate--[inverter]--out--[follower]--+-- rf_out
+                           rf_in               +--[Rf rppd]---------+                  |  200 fF
+                                                replica --rep--+    |                  |
+ iref 10 uA --> alrim_bias (replica servo) --> vbp (inverter), vbn (follower), detector and comparator bias
+                                                                                       |
+      +--------------------------------- det <-- alrim_detector <----------------------+
       |                                   |
       +--> alrim_comparator x2 <-- hold <-- alrim_trackhold
               | better, worse                   ^ track
@@ -25,13 +26,19 @@ power-up calibration tunes the bank to the peak of a 403.5 MHz tone.
 The bank and the coil are split on purpose. The match's centre frequency
 follows the MIM corners (plus or minus 10 percent on every cap_cmim) and the
 inverter's gm, so the series capacitor is on chip and tunable: a fixed
-1.63 pF beside four binary bits of 216 fF units. The 109 nH coil stays off
+1.1 pF beside four binary bits of 216 fF units. The 109 nH coil stays off
 chip as a lumped model (9.2 ohm in series, a Q of 30), because an on-chip
 spiral of that value would be far larger than the rest of the IP and far below
 that Q, and its loss adds directly to the noise figure.
 
-The core (inverter, feedback resistor and bank) is drawn by a Magic script,
-`layout/alrim_core.tcl`, and every row is taken on its extraction.
+rf_in is bonded: every bench puts the kit's 2 kV ESD pair and 50 fF of pad
+there, and the bank is centred for a pad of 0 to 150 fF. The inverter's
+current is set by a six-finger replica of its PMOS beside it, whose drain a
+servo in alrim_bias holds at the inverter's output, so the receive current
+stays within 2 percent of its typical value over the corners.
+
+The core (inverter, replica, feedback resistor and bank) is drawn by a Magic
+script, `layout/alrim_core.tcl`, and every row is taken on its extraction.
 
 ## Results
 
@@ -110,8 +117,8 @@ Run the whole circuit at tt from power-up and print its results:
     make tt
 
 Run the tests: the unit tests, the logic's Icarus self-test, the layout
-rule script on the drawn core, and `signoff run` on every configuration in
-`signoff/`, then the open items:
+rule script and the kit's antenna rules on the drawn core, and `signoff run`
+on every configuration in `signoff/`, then the open items:
 
     make test
 
@@ -134,30 +141,33 @@ redraw the datasheet's curves from fresh runs:
     make plots
 
 Draw the core (`build/layout/alrim_core.gds`), measure its two layout rules,
-or plot it:
+run the kit's antenna rules on it, or plot it:
 
     make layout
     make rules
+    make antenna
     make layout-plot
 
-Run the schematic's own figures for the datasheet, or the shortest benches at
-the crossings of the corners (both by hand, outside CI):
+Run the schematic's own figures, the shortest benches at the crossings of
+the corners, or the calibration at ss_hot_bcs with the core's wire
+resistance extracted too (all by hand, outside CI):
 
     make schematic
     make crossings
+    make rc
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells (schematics and symbols) and the xschem setup |
-| `layout/` | the Magic script that draws alrim_core and its GDS fix-up |
+| `layout/` | the Magic script that draws alrim_core, its GDS fix-up and the antenna deck |
 | `src/spice/` | hand-written levels: `alrim_lna`, `alrim_logic`, `alrim` |
 | `src/rtl/` | the calibration state machine and its cosimulation wrapper |
 | `src/model/` | the Verilog-A model of the receive path |
 | `flow/` | the OpenROAD flow's configuration and constraints for alrim_cal |
 | `benches/` | ngspice decks, the calibration, model, logic and two-tone benches, the logic's testbenches, and the configurations run by hand |
-| `scripts/` | netlisting, logic build, symbols, measurement and model procedures, the flow script, layout rules and plot, test runner |
+| `scripts/` | netlisting, logic build, symbols, measurement and model procedures, the flow script, layout rules, marker count and plot, test runner |
 | `tests/` | unit tests, their cases and the planted faults |
 | `signoff/` | the configurations, the locked limits and the open items |
 | `doc/` | datasheet, design review, design notes |
