@@ -89,7 +89,8 @@ proc core_group {model nets} {
     if {$model eq "sg13_lv_pmos" && $gate eq "gp" && $channel eq {out vdd}} {
         return pmos
     }
-    if {$model eq "rppd" && [lsort [lrange $nets 0 1]] eq {fb gate}} {
+    # the drawn feedback resistor is segments in series, and it is the core's only rppd
+    if {$model eq "rppd"} {
         return feedback
     }
     foreach net $nets {

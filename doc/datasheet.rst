@@ -43,7 +43,7 @@ the current that the PMOS carries. The inverter's load is the buffer's
 gate-bias resistor of about 650 ohm behind an 8 pF coupling capacitor. The
 buffer is an NMOS source follower of 60/0.13 um on a sink of 20 fingers of
 the bias diode, 200 uA. Its least drain current while the tone is on is
-@FOLLOWER@ uA in ``system``, so it never cuts off.
+101 to 127 uA in ``system``, so it never cuts off.
 
 Bias
 ----
@@ -74,10 +74,37 @@ supply at power-up, as the microcontroller's does.
      - ss_cold
      - ff_cold
      - ss_hot_bcs
-@BIASTABLE@
+   * - Receive current after power-up at code 8, ``current`` (mA)
+     - 0.503 to 0.555 (own)
+     - 0.529
+     - 0.520
+     - 0.524
+     - 0.538
+     - 0.520
+   * - Replica's drain less the inverter's output, ``current`` (mV)
+     - no limit
+     - 1.00
+     - 0.39
+     - -0.55
+     - 1.01
+     - 0.39
+   * - Servo's phase margin, ``stab`` (deg)
+     - at least 45 (own)
+     - 134
+     - 129
+     - 131
+     - 138
+     - 131
+   * - Bias settled after 90 percent supply, ``system`` (ns)
+     - at most 1000
+     - 590
+     - 590
+     - 530
+     - 590
+     - 330
 
 On 30 fixed-seed mismatch samples at tt the receive current has a mean of
-@MEAN@ mA and a sigma of @SIGMA@ mA, so its mean plus three sigma is @3SIGMA@ mA
+0.528 mA and a sigma of 0.0105 mA, so its mean plus three sigma is 0.560 mA
 (at most 0.6 mA, a row of the project's own).
 
 Input as bonded
@@ -99,7 +126,34 @@ wire loads. The bank is centred for them, and for a pad of 0 to 150 fF.
      - ss_cold
      - ff_cold
      - ss_hot_bcs
-@BANKTABLE@
+   * - with 50 fF of pad
+     - 2 to 13
+     - 8
+     - 8
+     - 5
+     - 12
+     - 12
+   * - with no pad
+     - 1 to 14 at tt, ss_cold, ss_hot_bcs
+     - 9
+     - 
+     - 8
+     - 
+     - 12
+   * - with 150 fF of pad
+     - 1 to 14 at tt, ss_cold, ss_hot_bcs
+     - 6
+     - 
+     - 4
+     - 
+     - 8
+   * - codes that meet -10 dB of S11, 50 fF of pad
+     - no limit
+     - 8
+     - 6
+     - 5
+     - 9
+     - 9
 
 Why the bank is on chip and the coil off chip
 ---------------------------------------------
@@ -112,7 +166,7 @@ switched by an sg13_lv NMOS (15 um a unit) on the rf_in side, beside a fixed
 1.1 pF. Every capacitor has its top plate on the gate. Each bit's middle node
 has a high-value pull-down (80 ns with its units) through an NMOS switch that
 is off while the bit is on, so that an on bit adds no pull-down noise at
-rf_in. At the reset code 8 the worst S11 over the band reaches @S11UNCAL@ dB
+rf_in. At the reset code 8 the worst S11 over the band reaches -19.6 to -11.1 dB
 across the corners.
 
 The 109 nH coil stays off chip as a lumped model with a Q of 30 (9.2 ohm in
@@ -311,7 +365,7 @@ Layout
 alrim_core (the inverter, its replica, its feedback resistor and the bank) is
 drawn by ``layout/alrim_core.tcl``, a Magic script that places the kit's
 device generators from one table of sizes that matches the schematic. It
-measures @AREA@ um2 and passes the kit's DRC, LVS in netgen and extraction in
+measures 33152 um2 and passes the kit's DRC, LVS in netgen and extraction in
 ``signoff run signoff/alrim_core.toml``.
 
 .. image:: alrim_core_layout.png
@@ -330,7 +384,7 @@ antenna ratio. The replica's six fingers sit beside the inverter PMOS's 32 in
 one n-well. Each bit's pull-down resistor, its switch and its inverter sit in
 a field beside the bank.
 
-Three of the project's own checks run on the core's GDS in ``make test``:
+Two of the project's own checks run on the core's GDS in ``make test``:
 ``make rules`` measures LU.b and the wide-metal spacing, and ``make antenna``
 runs the kit's antenna rules (``layout/antenna.drc``), which find no marker.
 signoff's drawn checks leave antennas out and take no own deck in a
@@ -342,15 +396,258 @@ Performance
 The rows are taken on the extracted core at the code that calibration chose
 at each corner, with the other cells as schematics with their estimated wire
 loads. Every figure below comes from ``signoff run signoff/alrim.toml`` at
-commit @COMMIT@, whose last line was SIGNOFF PASS. The receive current is bounded
+commit 46a28ff, whose last line was SIGNOFF PASS. The receive current is bounded
 at tt only and is printed at every corner. The calibration's mismatch row on
-8 fixed-seed samples at tt reads a shortfall of @MMSHORT@ dB (at most 0.5 dB).
+8 fixed-seed samples at tt reads a shortfall of 0.000 to 0.055 dB (at most 0.5 dB).
 On a mismatch sample ``cal`` prints only the figures of its own transient.
 The plan's budgets are marked "plan", the specification's rows have their
 limits, and rows of the project's own are marked "own". The schematic was not
 rerun with this design, and no schematic figures are given.
 
-@PERFTABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Source, bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+   * - Gain at 403.5 MHz, calibrated code (dB)
+     - at least 18 (stretch 24)
+     - extracted, ``cal``
+     - 22.72
+     - 22.48
+     - 23.74
+     - 22.80
+     - 21.73
+   * - Gain at the reset code 8, uncalibrated (dB)
+     - no limit
+     - extracted, ``cal``
+     - 22.78
+     - 22.55
+     - 23.64
+     - 22.74
+     - 21.68
+   * - Worst S11 over 401 to 406 MHz, calibrated (dB)
+     - at most -10
+     - extracted, ``cal``
+     - -16.0
+     - -15.8
+     - -16.5
+     - -21.7
+     - -19.3
+   * - Worst S11, uncalibrated (dB)
+     - no limit
+     - extracted, ``cal``
+     - -19.6
+     - -13.3
+     - -11.1
+     - -14.5
+     - -13.8
+   * - Noise figure at 403.5 MHz, calibrated (dB)
+     - at most 3.5 (stretch 2.5)
+     - extracted, ``cal``
+     - 2.48
+     - 2.97
+     - 2.08
+     - 2.23
+     - 3.18
+   * - Noise figure, uncalibrated (dB)
+     - no limit
+     - extracted, ``cal``
+     - 2.52
+     - 2.82
+     - 1.94
+     - 2.32
+     - 3.32
+   * - Code chosen (first, last)
+     - no limit
+     - extracted, ``cal``
+     - 9 (7, 11)
+     - 7 (5, 9)
+     - 6 (5, 7)
+     - 10 (8, 13)
+     - 11 (8, 15)
+   * - Best code of the forced sweep (tone)
+     - no limit
+     - extracted, ``cal``
+     - 8
+     - 6
+     - 5
+     - 9
+     - 12
+   * - Chosen code less the best swept code, either way
+     - at most 1 (own)
+     - extracted, ``cal``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Best code by small-signal gain
+     - no limit
+     - extracted, ``cal``
+     - 8
+     - 8
+     - 5
+     - 12
+     - 12
+   * - Codes that meet -10 dB of S11
+     - no limit
+     - extracted, ``cal``
+     - 8
+     - 6
+     - 5
+     - 9
+     - 9
+   * - Shortfall against the best swept code (dB)
+     - at most 0.5
+     - extracted, ``cal``
+     - 0.052
+     - 0.070
+     - 0.026
+     - 0.006
+     - 0.075
+   * - Detector slope from the forced sweep (mV/dB)
+     - plan: at least 15
+     - extracted, ``cal``
+     - 22.0
+     - 22.2
+     - 20.9
+     - 20.8
+     - 13.8
+   * - Tone gain less small-signal gain (dB)
+     - plan: within 0.2
+     - extracted, ``cal``
+     - -0.08
+     - -0.11
+     - -0.12
+     - -0.04
+     - -0.09
+   * - Worst det at a strobe against det settled (mV)
+     - plan: within 0.1
+     - extracted, ``cal``
+     - -1.19
+     - -4.20
+     - -5.75
+     - -0.24
+     - -0.33
+   * - Worst hold less det at the end of a track (mV)
+     - plan: within 0.1
+     - extracted, ``cal``
+     - -0.013
+     - -0.059
+     - -0.089
+     - -0.007
+     - -0.012
+   * - Whole circuit from power-up, tone gain (dB)
+     - at least 18
+     - extracted, ``system``
+     - 22.67
+     - 22.41
+     - 23.65
+     - 22.79
+     - 21.67
+   * - Code of the first and second calibration
+     - no limit
+     - extracted, ``system``
+     - 9, 9
+     - 7, 7
+     - 6, 6
+     - 10, 10
+     - 11, 11
+   * - Calibration done after 90 percent supply (us)
+     - at most 4
+     - extracted, ``system``
+     - 3.31
+     - 3.31
+     - 3.31
+     - 3.31
+     - 3.31
+   * - Bias settled within 2 percent (ns)
+     - at most 1000
+     - extracted, ``system``
+     - 590
+     - 590
+     - 530
+     - 590
+     - 330
+   * - Receive current from vdd after calibration (mA)
+     - at most 0.6 at tt
+     - extracted, ``system``
+     - 0.541
+     - 0.529
+     - 0.534
+     - 0.553
+     - 0.531
+   * - Receive current after power-up, code 8 (mA)
+     - 0.503 to 0.555 (own)
+     - extracted, ``current``
+     - 0.529
+     - 0.520
+     - 0.524
+     - 0.538
+     - 0.520
+   * - Follower's least drain current (uA)
+     - no limit
+     - extracted, ``system``
+     - 120
+     - 115
+     - 101
+     - 127
+     - 122
+   * - Inverter PMOS's least drain-source voltage (V)
+     - no limit
+     - extracted, ``system``
+     - 0.62
+     - 0.49
+     - 0.40
+     - 0.76
+     - 0.50
+   * - IIP3, tones at 401 and 402 MHz, code of highest gain (dBm)
+     - at least -15
+     - model, ``model``
+     - -4.54
+     - -7.85
+     - -9.80
+     - -0.22
+     - -7.14
+   * - Model's gain less the transistors' at that code (dB)
+     - within 1
+     - model against extracted, ``model``
+     - 0.149
+     - 0.084
+     - 0.001
+     - 0.200
+     - 0.176
+   * - Code of highest gain, small signal
+     - no limit
+     - extracted, ``model``
+     - 8
+     - 8
+     - 5
+     - 12
+     - 12
+   * - Phase margin, worst of 16 codes (deg)
+     - at least 45
+     - extracted, ``stab``
+     - 83.2
+     - 84.2
+     - 86.6
+     - 82.3
+     - 81.4
+   * - Phase margin of the bias's replica servo (deg)
+     - at least 45 (own)
+     - extracted, ``stab``
+     - 134
+     - 129
+     - 131
+     - 138
+     - 131
+
 The model's IIP3 is lowest at ss_cold, where the inverter's gm, and so the
 gain ahead of the follower, is highest with the current held. The transistors'
 two-tone transient (``make twotone``) was not rerun with this design. It gave
@@ -506,43 +803,43 @@ Y_in = Y_f (G_L + g_mn + k g_mp)/(G_L + Y_f).
      - 403.5 MHz
      - Error
    * - equation (1) as published
-     - 802
-     - -35.8 %
-     - 802
-     - -17.4 %
+     - 996
+     - -20.7 %
+     - 996
+     - -13.9 %
    * - with the PMOS gate's coupling
-     - 1266
-     - +1.3 %
-     - 886
-     - -8.7 %
+     - 1239
+     - -1.4 %
+     - 1089
+     - -5.9 %
    * - and the Miller current of C_gd
-     - 1268
-     - +1.5 %
-     - 385
-     - -60.3 %
+     - 1238
+     - -1.5 %
+     - 372
+     - -67.9 %
    * - and the buffer's load beside r_o
-     - 1258
-     - +0.7 %
-     - 1192
-     - +22.7 %
+     - 1252
+     - -0.3 %
+     - 1457
+     - +25.9 %
    * - and the output capacitance
-     - 1258
-     - +0.7 %
-     - 1004
-     - +3.4 %
+     - 1252
+     - -0.3 %
+     - 1209
+     - +4.5 %
    * - simulated
-     - 1250
+     - 1256
      -
-     - 971
+     - 1157
      -
 
-The figures behind it are g_mn 6.90 mS, g_mp 6.70 mS, r_o1||r_o2 1265 ohm,
-R_F 13.3 kohm, C_gd 133 fF, C_out 128 fF, k of 0.361 at 53.7 degrees at
-1 MHz and 0.798 at 3.4 degrees at 403.5 MHz, and a buffer load of 671 ohm
+The figures behind it are g_mn 5.37 mS, g_mp 5.26 mS, r_o1||r_o2 1635 ohm,
+R_F 16.7 kohm, C_gd 132 fF, C_out 127 fF, k of 0.592 at -10.4 degrees at
+1 MHz and 0.820 at 3.2 degrees at 403.5 MHz, and a buffer load of 671 ohm
 behind 8.0 pF. The Miller and load terms pull in opposite directions and come
-close only together. At the five corners the published expression is 31 to
-40 percent low at 1 MHz and 11 to 31 percent low at 403.5 MHz, and the full
-expression within +0.5 to +0.8 percent and +3.0 to +4.5 percent.
+close only together. At the five corners the published expression is 18 to
+22 percent low at 1 MHz and 2 to 25 percent low at 403.5 MHz, and the full
+expression within -0.3 to -0.5 percent and +3.6 to +6.1 percent.
 
 The paper's noise factor, its equation (7), has no term for the coil's loss
 or the buffer, so the noise factor is derived for this circuit. With the
@@ -581,54 +878,54 @@ than by R_s/R_F.
      - 0.1904
      - 0.0 %
    * - feedback resistor
-     - 0.0744
-     - 0.0744
+     - 0.0640
+     - 0.0641
      - 0.0 %
    * - NMOS channel
-     - 0.0958
-     - 0.0967
-     - -0.9 %
+     - 0.1062
+     - 0.1068
+     - -0.6 %
    * - PMOS channel
-     - 0.1536
-     - 0.1552
-     - -1.0 %
+     - 0.1738
+     - 0.1750
+     - -0.7 %
    * - buffer's load resistor
-     - 0.0362
-     - 0.0365
-     - -0.8 %
+     - 0.0521
+     - 0.0522
+     - -0.2 %
    * - follower and sink
-     - 0.0813
-     - 0.0848
-     - -4.1 %
+     - 0.0894
+     - 0.0934
+     - -4.3 %
    * - the rest (simulated only)
-     - 0.1196
-     - 0.1196
+     - 0.1031
+     - 0.1031
      -
    * - noise figure (dB)
-     - 2.434
-     - 2.449
-     - -0.015 dB
+     - 2.502
+     - 2.517
+     - -0.014 dB
 
-The channels' noise corresponds to 4kTγg_m with γ of 0.74 (NMOS) and 1.23
-(PMOS). "The rest" is the input network, the PMOS bias, the bias block, the
-core's wiring, the kit drivers and the detector. At the five corners the
-derived noise figure lies within 0.013 to 0.018 dB of ``.noise``. The tt
-figures come from ``make technique`` at commit 76a83cd, and the five-corner
-figures from ``signoff sim signoff/alrim.toml technique`` on the same circuits
-and bench before it was committed, all on the extracted core. ``signoff run``
-does not run the technique bench, because no row reads it.
+The channels' noise corresponds to 4kTγg_m with γ of 0.72 (NMOS) and 1.20
+(PMOS). "The rest" is the input network, the PMOS bias and its replica, the
+bias block, the core's wiring, the kit drivers and the detector. At the five
+corners the derived noise figure lies within 0.012 to 0.017 dB of
+``.noise``. The figures come from the ``technique`` bench run with ``signoff
+sim`` at tt and at the five corners, each read by ``scripts/technique.tcl``
+as ``make technique`` does, on the extracted core of commit 46a28ff.
+``signoff run`` does not run the technique bench, because no row reads it.
 
 Curves
 ------
 
-The curves are drawn by ``make plots`` from its own runs, on the extracted
-core with the other cells as schematics, at commit 62be431. Gain, S11 and the
-noise figure come from ``signoff sim benches/hand.toml curves --corner
-tt,ss_hot_bcs``, which sweeps 380 to 430 MHz at codes 0, 4, 8, 12 and 15 and
-at the code of highest gain at 403.5 MHz (8 at tt, 12 at ss_hot_bcs). The
-calibration transient comes from ``signoff sim signoff/alrim.toml cal
---corner tt``. ss_hot_bcs is the corner of lowest gain and highest noise
-figure.
+The curves are drawn by ``scripts/plot.tcl`` from the runs that ``make plots``
+makes, on the extracted core with the other cells as schematics, at commit
+46a28ff. Gain, S11 and the noise figure come from ``signoff sim
+benches/hand.toml curves --corner tt,ss_hot_bcs``, which sweeps 380 to
+430 MHz at codes 0, 4, 8, 12 and 15 and at the code of highest gain at
+403.5 MHz (8 at tt, 12 at ss_hot_bcs). The calibration transient comes from
+``signoff sim signoff/alrim.toml cal --corner tt``. ss_hot_bcs is the corner
+of lowest gain and highest noise figure.
 
 .. image:: gain_s11_tt.png
 
@@ -647,18 +944,19 @@ Stability
 ---------
 
 The stab deck breaks the feedback loop between the core's output and the
-feedback resistor with a Tian probe, with the coil and source in place, and
-takes the worst phase margin of the 16 codes. It runs on the extracted core in
-both configurations. The worst margin is 79.4 degrees, at ss_cold, and
-79 to 84 degrees at the crossings.
+feedback resistor with a Tian probe, with the coil, the pad and the source in
+place, and takes the worst phase margin of the 16 codes. It runs on the
+extracted core in both configurations. The worst margin is 81.4 degrees, at ss_hot_bcs, and 83 to 87 degrees at the crossings. The same
+deck breaks the bias's replica servo at rep, at the reset code, and its worst
+margin is 129 degrees at the five corners and 122 degrees at the crossings.
 
 Crossings
 ---------
 
 The shortest benches were run by hand outside CI (``make crossings``) at ff,
 85 C, 1.08 V with typical and with wcs passives, at ss, -20 C, 1.08 V with bcs
-passives, and at sf and fs at 27 C and 1.2 V. The design notes keep their
-figures.
+passives, and at sf and fs at 27 C and 1.2 V, with the pad and the ramped
+reference. The design notes keep their figures.
 
 Open items
 ----------
@@ -666,6 +964,9 @@ Open items
 Every part of the specification is built, and every locked row is met at
 every corner on the extracted core. ``signoff/pending`` lists the design's
 own open items with their reasons: det's settling at the strobe within the
-plan's 0.1 mV (three recorded attempts), the schematic's centring, the
-comparator's random offset against the plan's 2 mV (two recorded attempts),
-and the time of one calibration transient against the aim of 5 minutes.
+plan's 0.1 mV, the noise figure with the core's wire resistance, the
+schematic's centring, the comparator's random offset against the plan's
+2 mV, the time of one calibration transient against the aim of 5 minutes,
+the antenna deck that signoff cannot take, the unmet stretch rows, and the
+later work on decision noise, the calibration's own rows, the drawing of the
+other blocks, sleep and low gain.

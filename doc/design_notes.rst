@@ -690,7 +690,7 @@ det at the strobe after a bank step
 With the redrawn core and the ramped reference, det at the strobe of code 0
 is within 0.2 mV of its settled value at every corner, so the bias settles
 before the first decision. The codes at which a higher bit turns on read
-lower: @DETCODES@ (``cal`` on the extracted core). At ss_cold det
+lower: -5.75 mV at code 4 and -2.49 mV at code 8 at ss_cold, -4.20 and -2.86 mV at ss_hot, -1.05 and -1.19 mV at tt, and within 0.33 mV at ff_cold and ss_hot_bcs (``cal`` on the extracted core). At ss_cold det
 dips by about 38 mV some 50 ns after the edge of code 4, where bits 0 and 1
 turn off and bit 2 turns on through its gate resistor, and recovers with the
 detector's two-pole filter, still 5 to 6 mV short at the strobe.
@@ -701,7 +701,7 @@ reference held by transmission gates from the end of the bias wait to the end
 of calibration read -6.46 mV at code 4 and -2.58 mV at code 8, no better, and
 -8.56 mV at code 0, because the held reference lagged the output. It was not
 kept. Calibration still lands within one code of the best swept code at every
-corner, with a shortfall of at most @SHORT@ dB at the corners and on the
+corner, with a shortfall of at most 0.075 dB at the corners and on the
 mismatch samples, and the item stays open in ``signoff/pending`` against the
 plan's 0.1 mV.
 
@@ -713,3 +713,113 @@ The calibration and model benches write their own decks and run ngspice
 themselves, where ``$ROOT`` was not set, and the first calibration run at
 every corner failed with "Cannot read environmental variable ROOT". The
 benches' shared runner now sets it to the project's root before each run.
+
+Wire resistance of the drawn core
+---------------------------------
+
+Capacitance-only extraction is the sign-off, and the layout script counts the
+input path's resistance by hand. A first run of the calibration at ss_hot_bcs
+with the core's wire resistance extracted too (``make rc``) read a noise
+figure of 3.98 dB against 3.18 dB capacitance-only, and 20.39 dB of gain
+against 21.74 dB. The output noise was nearly the same, so the loss was in
+gain. A solve of the extracted resistor network gave 36.8 ohm from the vss
+port to the inverter NMOS's sources and 16.0 ohm from vdd to the PMOS's,
+which degenerate their gm, and 50 to 80 ohm in series with the gate's shunt
+capacitor to vss. The sources ran up single-cut via stacks onto 0.4 um
+tracks, the vss port was labelled at the far end of the bank, and the shunt
+capacitor reached vss through one via and a 0.6 um Metal4 path round the
+bank.
+
+The sources are now strapped along their tie and ring with via arrays onto
+2 um vss and vdd tracks, vss is labelled beside the inverter, the shunt
+capacitor's plate reaches a 3 um vss path through a via array, and the PMOS
+gate's feed from its coupling capacitor is a 1.6 um line with via arrays
+(23 ohm before). The network solve then gives 3.0 ohm to the NMOS sources
+and 2.8 ohm to the PMOS sources, and a scratch AC run at ss_hot_bcs and
+code 13 reads 3.24 dB with wire resistance against 3.08 dB without.
+The calibration at ss_hot_bcs with wire resistance (``make rc``, at commit
+46a28ff) then chose code 11, as the capacitance-only run did, and read a
+noise figure of 3.34 dB against 3.18 dB and a gain of 21.53 dB against
+21.73 dB. The 0.16 dB is over the plan's 0.1 dB, so the item stays open in
+``signoff/pending``.
+
+Crossings with the bonded input
+-------------------------------
+
+``make crossings`` was run again by hand, outside CI, on the extracted core of
+commit 46a28ff with the pad, the ESD pair and the ramped reference, at the
+same five crossings. It now runs ``bank`` and ``current`` as well. The
+power-up deck ``system`` was not run there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (dB)
+     - S11 (dB)
+     - Noise figure (dB)
+     - Code (first, last)
+     - Best swept code (small signal)
+     - Shortfall (dB)
+     - Detector slope (mV/dB)
+     - Receive current (mA)
+   * - ff_hot_low
+     - 21.69
+     - -15.9
+     - 3.05
+     - 10 (7, 14)
+     - 9 (8)
+     - 0.048
+     - 14.9
+     - 0.519
+   * - ff_hot_low_wcs
+     - 21.96
+     - -17.8
+     - 3.08
+     - 7 (5, 10)
+     - 6 (8)
+     - 0.033
+     - 19.1
+     - 0.519
+   * - ss_cold_bcs
+     - 23.02
+     - -18.4
+     - 2.20
+     - 10 (8, 12)
+     - 9 (9)
+     - 0.038
+     - 19.2
+     - 0.524
+   * - sf_typ
+     - 22.91
+     - -18.9
+     - 2.49
+     - 8 (7, 10)
+     - 8 (8)
+     - 0.000
+     - 22.2
+     - 0.528
+   * - fs_typ
+     - 22.71
+     - -16.5
+     - 2.48
+     - 9 (6, 12)
+     - 8 (8)
+     - 0.039
+     - 22.1
+     - 0.530
+
+* ``cal``: every row that cal covers holds at the crossings, and the chosen
+  code is within one code of the best swept code. det at the strobe is
+  within 0.87 to 4.76 mV of its settled value (the open item above), and hold
+  ends every track within 0.03 mV of det. The detector slope at ff_hot_low is
+  14.9 mV/dB, under the plan's 15 mV/dB.
+* ``bank``: the best code by small-signal gain is 8 or 9, with 6 to 9 codes
+  meeting -10 dB.
+* ``current``: 0.519 to 0.530 mA, within 2 percent of tt's 0.529 mA.
+* ``stab``: the worst phase margin of the 16 codes is 83 to 87 degrees, and
+  the servo's 122 to 136 degrees.
+* ``detector``: ripple at most 0.055 mV and settling 63 to 71 ns.
+* ``comparator``: decisions take at most 12.2 ns, the trip points lie within
+  2.5 to 4.5 mV, and the settled kick onto a floating hold is at most
+  0.12 mV (ff_hot_low_wcs).

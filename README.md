@@ -42,62 +42,50 @@ script, `layout/alrim_core.tcl`, and every row is taken on its extraction.
 
 ## Results
 
-Figures at the five corners, on the extracted core (the other cells as
-schematics) from `signoff run signoff/alrim.toml --release` at commit f746595,
-whose last line was `SIGNOFF PASS`, and on the schematic from the runs of
-`make schematic` (cal and stab at commit 94d3858, system at f3631e2, the same
-circuits). The bank is centred for the extracted core, so the bare schematic,
-which has no wire loads, sits near the top of the bank and misses S11 and the
-noise figure at ss_hot_bcs. The schematic's noise figures were read with the
-antenna's noise at 317 K, before the fix in the design notes, and read about
-0.05 to 0.2 dB low. IIP3 comes from the Verilog-A model, whose parameters the
-model bench takes from the extracted core at each corner. The datasheet
+Figures at the five corners, on the extracted core with the other cells as
+schematics, from `signoff run signoff/alrim.toml` at commit 46a28ff, whose last
+line was `SIGNOFF PASS`. Rows marked "own" are the project's own, beyond the
+specification. IIP3 comes from the Verilog-A model, whose parameters the
+model bench takes from the extracted core at each corner. The schematic was
+not rerun with this design, and no schematic figures are given. The datasheet
 (`doc/datasheet.rst`) has the full table, the calibration's internal figures,
-the logic's benches and flow, and the technique's expressions against
-simulation.
+the bias, the bank's centring with the pad, and the logic's benches and flow.
 
-| Figure | Specification | Source | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs |
+| Figure | Limit | Source | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| Gain at 403.5 MHz, calibrated code (dB) | at least 18 | extracted, `cal` | 23.48 | 22.91 | 23.73 | 24.03 | 21.92 |
-| Gain at 403.5 MHz, calibrated code (dB) | at least 18 | schematic, `cal` | 24.49 | 24.03 | 24.81 | 24.78 | 22.41 |
-| Gain at the reset code 8, uncalibrated (dB) |  | extracted, `cal` | 23.52 | 22.83 | 23.57 | 24.07 | 21.83 |
-| Gain at the reset code 8, uncalibrated (dB) |  | schematic, `cal` | 24.01 | 23.76 | 24.68 | 24.16 | 21.44 |
-| Worst S11 over 401 to 406 MHz, calibrated (dB) | at most -10 | extracted, `cal` | -22.2 | -19.9 | -22.0 | -21.3 | -26.5 |
-| Worst S11 over 401 to 406 MHz, calibrated (dB) | at most -10 | schematic, `cal` | -20.1 | -20.7 | -24.3 | -14.0 | -9.1 |
-| Worst S11, uncalibrated (dB) |  | extracted, `cal` | -19.2 | -13.9 | -12.0 | -24.2 | -13.5 |
-| Worst S11, uncalibrated (dB) |  | schematic, `cal` | -8.9 | -11.1 | -13.8 | -7.4 | -5.1 |
-| Noise figure at 403.5 MHz, calibrated (dB) | at most 3.5 (stretch 2.5) | extracted, `cal` | 2.50 | 2.96 | 2.16 | 2.13 | 3.34 |
-| Noise figure at 403.5 MHz, calibrated (dB) | at most 3.5 (stretch 2.5) | schematic, `cal` | 2.44 | 2.86 | 2.02 | 2.18 | 3.52 |
-| Noise figure, uncalibrated (dB) |  | extracted, `cal` | 2.45 | 2.87 | 2.03 | 2.15 | 3.47 |
-| Noise figure, uncalibrated (dB) |  | schematic, `cal` | 2.68 | 3.07 | 2.18 | 2.36 | 3.89 |
-| Code chosen (first, last) |  | extracted, `cal` | 7 (6, 9) | 6 (5, 7) | 5 (3, 8) | 9 (8, 10) | 11 (8, 15) |
-| Code chosen (first, last) |  | schematic, `cal` | 14 (13, 15) | 12 (9, 15) | 12 (9, 15) | 13 (12, 15) | 14 (13, 15) |
-| Shortfall against the best swept code (dB) | at most 0.5 | extracted, `cal` | 0.036 | 0.008 | 0.000 | 0.047 | 0.023 |
-| Shortfall against the best swept code (dB) | at most 0.5 | schematic, `cal` | 0.000 | 0.006 | 0.009 | 0.050 | 0.083 |
-| Whole circuit from power-up, tone gain (dB) | at least 18 | extracted, `system` | 23.41 | 22.82 | 23.64 | 23.96 | 21.85 |
-| Whole circuit from power-up, tone gain (dB) | at least 18 | schematic, `system` | 24.42 | 23.94 | 24.71 | 24.74 | 22.38 |
+| Gain at 403.5 MHz, calibrated code (dB) | at least 18 (stretch 24) | extracted, `cal` | 22.72 | 22.48 | 23.74 | 22.80 | 21.73 |
+| Gain at the reset code 8, uncalibrated (dB) | no limit | extracted, `cal` | 22.78 | 22.55 | 23.64 | 22.74 | 21.68 |
+| Worst S11 over 401 to 406 MHz, calibrated (dB) | at most -10 | extracted, `cal` | -16.0 | -15.8 | -16.5 | -21.7 | -19.3 |
+| Worst S11, uncalibrated (dB) | no limit | extracted, `cal` | -19.6 | -13.3 | -11.1 | -14.5 | -13.8 |
+| Noise figure at 403.5 MHz, calibrated (dB) | at most 3.5 (stretch 2.5) | extracted, `cal` | 2.48 | 2.97 | 2.08 | 2.23 | 3.18 |
+| Noise figure, uncalibrated (dB) | no limit | extracted, `cal` | 2.52 | 2.82 | 1.94 | 2.32 | 3.32 |
+| Code chosen (first, last) | no limit | extracted, `cal` | 9 (7, 11) | 7 (5, 9) | 6 (5, 7) | 10 (8, 13) | 11 (8, 15) |
+| Shortfall against the best swept code (dB) | at most 0.5 | extracted, `cal` | 0.052 | 0.070 | 0.026 | 0.006 | 0.075 |
+| Whole circuit from power-up, tone gain (dB) | at least 18 | extracted, `system` | 22.67 | 22.41 | 23.65 | 22.79 | 21.67 |
 | Calibration done after 90 percent supply (us) | at most 4 | extracted, `system` | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 |
-| Calibration done after 90 percent supply (us) | at most 4 | schematic, `system` | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 |
-| Core bias settled within 2 percent (ns) | at most 1000 | extracted, `system` | 90 | 170 | 150 | 50 | 130 |
-| Core bias settled within 2 percent (ns) | at most 1000 | schematic, `system` | 90 | 150 | 150 | 50 | 130 |
-| Receive current from vdd (mA) | at most 0.6 at tt | extracted, `system` | 0.560 | 0.493 | 0.476 | 0.648 | 0.493 |
-| Receive current from vdd (mA) | at most 0.6 at tt | schematic, `system` | 0.561 | 0.494 | 0.476 | 0.649 | 0.493 |
-| IIP3 at the code of highest gain (dBm) | at least -15 | model, `model` | -10.52 | -11.02 | -10.84 | -11.10 | -9.97 |
-| Model's gain less the transistors' (dB) | within 1 | model against extracted, `model` | 0.029 | 0.010 | 0.021 | 0.005 | 0.016 |
-| Phase margin, worst of 16 codes (deg) | at least 45 | extracted, `stab` | 82.3 | 81.6 | 79.4 | 83.2 | 81.1 |
-| Phase margin, worst of 16 codes (deg) | at least 45 | schematic, `stab` | 82.1 | 81.3 | 79.3 | 83.0 | 80.9 |
+| Bias settled within 2 percent (ns) | at most 1000 | extracted, `system` | 590 | 590 | 530 | 590 | 330 |
+| Receive current from vdd after calibration (mA) | at most 0.6 at tt | extracted, `system` | 0.541 | 0.529 | 0.534 | 0.553 | 0.531 |
+| Receive current after power-up, code 8 (mA) | 0.503 to 0.555 (own) | extracted, `current` | 0.529 | 0.520 | 0.524 | 0.538 | 0.520 |
+| IIP3, tones at 401 and 402 MHz, code of highest gain (dBm) | at least -15 | model, `model` | -4.54 | -7.85 | -9.80 | -0.22 | -7.14 |
+| Model's gain less the transistors' at that code (dB) | within 1 | model against extracted, `model` | 0.149 | 0.084 | 0.001 | 0.200 | 0.176 |
+| Phase margin, worst of 16 codes (deg) | at least 45 | extracted, `stab` | 83.2 | 84.2 | 86.6 | 82.3 | 81.4 |
+| Phase margin of the bias's replica servo (deg) | at least 45 (own) | extracted, `stab` | 134 | 129 | 131 | 138 | 131 |
+
+On 30 fixed-seed mismatch samples at tt the receive current's mean plus three
+sigma is 0.560 mA (at most 0.6 mA, own), and on 8 samples the calibration's
+shortfall is 0.000 to 0.055 dB (at most 0.5 dB).
 
 The logic's rows, from the same run, see no analog corner:
 
 | Figure | Specification | Result |
 |---|---|---|
-| Failed checks of the self-checking testbench | 0 | 0 of 11074 |
+| Failed checks of the self-checking testbench | 0 | 0 |
 | Outputs unknown after reset in Icarus | 0 | 0 |
 | Worst setup slack of the routed alrim_cal, slow and fast corners (ns) | at least 0 | 3.745 |
 | Worst hold slack, slow and fast corners (ns) | at least 0 | 0.181 |
 | Router DRC and antenna violations | 0 | 0 |
 
-Every locked row is met at every corner, and the four planted faults are
+Every locked row is met at every corner, and the five planted faults are
 caught. The design's own open items, with their reasons, are printed by every
 `signoff run` and kept in `signoff/pending`.
 
