@@ -43,7 +43,8 @@ the current that the PMOS carries. The inverter's load is the buffer's
 gate-bias resistor of about 650 ohm behind an 8 pF coupling capacitor. The
 buffer is an NMOS source follower of 60/0.13 um on a sink of 20 fingers of
 the bias diode, 200 uA. Its least drain current while the tone is on is
-101 to 127 uA in ``system``, so it never cuts off.
+101 to 127 uA in ``system`` (``signoff run`` at commit 46a28ff), so it
+never cuts off.
 
 Bias
 ----
@@ -67,7 +68,7 @@ supply at power-up, as the microcontroller's does.
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (``signoff run`` at commit 46a28ff, extracted)
      - Limit
      - tt
      - ss_hot
@@ -103,7 +104,7 @@ supply at power-up, as the microcontroller's does.
      - 590
      - 330
 
-On 30 fixed-seed mismatch samples at tt the receive current has a mean of
+On 30 fixed-seed mismatch samples at tt, in the same run, the receive current has a mean of
 0.528 mA and a sigma of 0.0105 mA, so its mean plus three sigma is 0.560 mA
 (at most 0.6 mA, a row of the project's own).
 
@@ -119,7 +120,7 @@ wire loads. The bank is centred for them, and for a pad of 0 to 150 fF.
 .. list-table::
    :header-rows: 1
 
-   * - Code of highest small-signal gain (``bank``, extracted)
+   * - Code of highest small-signal gain (``bank``, extracted, ``signoff run`` at commit 46a28ff)
      - Limit (the project's own)
      - tt
      - ss_hot
@@ -166,8 +167,9 @@ switched by an sg13_lv NMOS (15 um a unit) on the rf_in side, beside a fixed
 1.1 pF. Every capacitor has its top plate on the gate. Each bit's middle node
 has a high-value pull-down (80 ns with its units) through an NMOS switch that
 is off while the bit is on, so that an on bit adds no pull-down noise at
-rf_in. At the reset code 8 the worst S11 over the band reaches -19.6 to -11.1 dB
-across the corners.
+rf_in. At the reset code 8 the worst S11 over the band lies between -19.6
+and -11.1 dB across the corners (``cal`` in ``signoff run`` at commit
+46a28ff).
 
 The 109 nH coil stays off chip as a lumped model with a Q of 30 (9.2 ohm in
 series). An on-chip spiral of that value would be far larger than the rest of
@@ -375,10 +377,11 @@ of dummy units, whose plates are tied to vss. Each unit's share of its bit's
 switch sits beside it in a channel between the rows, and the sources run
 straight into a 6 um rf_in bus on Metal1 to Metal5. Every change of layer on
 rf_in, the gate, the middle nodes and the switches is a via array. The
-script's comments count the resistance from rf_in through each bit to the
-inverter's gate at 1.17 to 1.39 ohm, with every via cut at 9 ohm and the
-metal at the kit's typical sheet values, not counting the switch fingers'
-own source and drain metal. A TopMetal2 jumper joins the gate mesh to the
+resistance from rf_in through each bit to the inverter's gates, from a solve
+of the resistor network that signoff extracts with wire resistance, is 4.87,
+3.09, 2.13 and 1.65 ohm for bits 0 to 3, the switch fingers' own metal
+included. The plan's 2 ohm holds for bit 3 only, and the item is open in
+``signoff/pending``. A TopMetal2 jumper joins the gate mesh to the
 inverter, so the bank's TopMetal1 does not count toward the inverter gates'
 antenna ratio. The replica's six fingers sit beside the inverter PMOS's 32 in
 one n-well. Each bit's pull-down resistor, its switch and its inverter sit in

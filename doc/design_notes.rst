@@ -743,6 +743,14 @@ noise figure of 3.34 dB against 3.18 dB and a gain of 21.53 dB against
 21.73 dB. The 0.16 dB is over the plan's 0.1 dB, so the item stays open in
 ``signoff/pending``.
 
+The same extraction's resistor network, solved by a scratch script with each
+group of device terminals tied together, gives 4.87, 3.09, 2.13 and 1.65 ohm
+from rf_in through bits 0 to 3 to the inverter's gates, the switch fingers'
+own metal included. The first hand count, which left the fingers' metal out,
+gave 1.1 to 1.4 ohm. Bits 0 to 2 are over the plan's 2 ohm, most of it
+between rf_in and the small bits' switches and from their drains to their
+plates, and stay open in ``signoff/pending``.
+
 Crossings with the bonded input
 -------------------------------
 

@@ -335,11 +335,15 @@ table, and stand in ``signoff/pending`` until it is done.
        thin runs, about 50 ohm for bit 3 and 68 ohm for bit 0.
      - high
      - Each unit's switch sits beside it, with via arrays at every change of
-       layer and wide runs. The layout script counts 1.1 to 1.4 ohm from
-       rf_in through each bit to the gate.
-     - The count in ``layout/alrim_core.tcl``. Run by hand: ``make rc``, the
-       calibration at ss_hot_bcs with the core's wire resistance extracted
-       (design notes).
+       layer and wide runs, and the inverter's sources and the shunt
+       capacitor are strapped to wide vss and vdd tracks. The extracted
+       network gives 4.87, 3.09, 2.13 and 1.65 ohm for bits 0 to 3, so bits
+       0 to 2 stay over 2 ohm, and the noise figure with wire resistance is
+       0.16 dB over the capacitance-only one against 0.1 dB. Both are open in
+       ``signoff/pending``.
+     - The figures in ``layout/alrim_core.tcl``. Run by hand: ``make rc``,
+       the calibration at ss_hot_bcs with the core's wire resistance
+       extracted (design notes).
    * - R12
      - The inverter NMOS gate broke the kit's antenna rule Ant.b (ratio 498
        against 200), and signoff runs no antenna rules on drawn blocks.

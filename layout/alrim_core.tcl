@@ -42,22 +42,18 @@ set pattern {
     {3 2 3 1 0 3 2 3}
 }
 
-# Path resistance from the rf_in label through each bit to the inverter's gate
-# contacts at these sizes: every via cut at 9 ohm (TopVia1 and TopVia2 too,
-# whose ITF values are 2.2 and 1.1 ohm), metal at the sheet values of the kit's
-# typical ITF (Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018, TopMetal2
-# 0.011 ohm a square). Switch fingers and capacitor plates are the devices' own.
-# A bit takes the bus and the gate mesh to its farthest unit at its whole
-# current, its units' own paths in parallel, and the shared lead. The mesh is
-# the topmetal1 from that unit's plate to the topvia2 array, solved on a grid.
-#   unit: source stubs 0.05, bus vias to metal1 4 x 456 cuts 0.08, drain Via1
-#     38 cuts 0.24, pad Via2 to Via4 3 x 162 cuts 0.17, metal 0.07: 0.61 ohm
-#   lead: TopVia2 2 x 78 cuts 0.23, TopVia1 87 cuts 0.10, Via4 to Via2
-#     3 x 371 cuts 0.07, Via1 147 cuts 0.06, metal 0.02: 0.48 ohm
-#   bit 0: bus 0.22, one unit 0.61, mesh 0.08, lead 0.48: 1.39 ohm
-#   bit 1: bus 0.28, two units 0.31, mesh 0.10, lead 0.48: 1.17 ohm
-#   bit 2: bus 0.39, four units 0.15, mesh 0.23, lead 0.48: 1.25 ohm
-#   bit 3: bus 0.44, eight units 0.08, mesh 0.25, lead 0.48: 1.25 ohm
+# Path resistance from rf_in through each bit to the inverter's gates, from a
+# solve of the resistor network of signoff's extraction with parasitics "rc"
+# (make rc) at these sizes, the switch fingers' own metal included: rf_in to
+# the bit's switch sources, its drains to its units' plates, and the plates
+# to the inverter's gates.
+#   bit 0: 1.96 + 1.82 + 1.09 = 4.87 ohm
+#   bit 1: 1.11 + 0.91 + 1.07 = 3.09 ohm
+#   bit 2: 0.63 + 0.46 + 1.04 = 2.13 ohm
+#   bit 3: 0.38 + 0.23 + 1.04 = 1.65 ohm
+# Bits 0 to 2 are over 2 ohm. A hand count of via cuts at 9 ohm and metal at
+# the kit's sheet values, which left the fingers' metal out, gave 1.1 to
+# 1.4 ohm for a bank of the same structure.
 
 set root [file normalize [file dirname [info script]]/..]
 set out $root/build/layout
