@@ -54,6 +54,7 @@ C {lab_pin.sym} 480 -300 0 0 {name=l22 lab=outf}
 C {lab_pin.sym} 520 -270 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 520 -300 0 0 {name=l24 lab=vss}
 T {wide and in weak inversion, to sit below the inverter's output; 1 mV of offset at one sigma} 540 -300 0 0 0.2 0.2 {}
+T {mirror load, 1 um long against its offset} 340 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MLA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 280 -400 0 0 {name=l26 lab=mirror}
@@ -84,6 +85,7 @@ C {lab_pin.sym} 920 -530 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 920 -560 0 0 {name=l44 lab=vdd}
 T {transmission gate across the filter while fast is high, so the follower's sink settles in the bias wait;
 an nmos alone is barely on at 0.6 V and ss_cold} 720 -640 0 0 0.2 0.2 {}
+T {minimum inverter for fast_b} 1140 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -500 0 0 {name=MFIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -530 0 0 {name=l45 lab=fast_b}
 C {lab_pin.sym} 1080 -500 0 0 {name=l46 lab=fast}

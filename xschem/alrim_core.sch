@@ -100,6 +100,7 @@ C {lab_pin.sym} 220 270 0 0 {name=ld0a lab=foot0}
 C {lab_pin.sym} 180 300 0 0 {name=ld0b lab=b0_b}
 C {lab_pin.sym} 220 330 0 0 {name=ld0c lab=vss}
 C {lab_pin.sym} 220 300 0 0 {name=ld0d lab=vss}
+T {minimum inverter for the pull-down switch} 1340 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MI0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 330 0 0 {name=li0a lab=b0_b}
 C {lab_pin.sym} 1280 360 0 0 {name=li0b lab=b0}
