@@ -717,8 +717,9 @@ tone, the worse of the products at 400 and 403 MHz), the gain and S11 of both
 at every code, and every parameter. The extraction's procedures are in
 ``scripts/model.tcl`` and their tests in ``tests/model.test``.
 
-Parameters at tt from ``signoff sim signoff/alrim.toml model --corner tt``
-(commit f6d9714, extracted core):
+Parameters at tt from the model bench of ``signoff run signoff/alrim.toml``
+in the ``.ci/run`` at commit 2755c2a (the circuits of 46a28ff, extracted
+core):
 
 .. list-table::
    :header-rows: 1
@@ -728,44 +729,44 @@ Parameters at tt from ``signoff sim signoff/alrim.toml model --corner tt``
      - Parameter
      - Value
    * - cbase
-     - 1853 fF
+     - 1338 fF
      - gm
-     - 12.95 mS
+     - 10.13 mS
    * - cstep
-     - 268.7 fF
+     - 290.8 fF
      - k3
-     - -10.85 V\ :sup:`-2`
+     - -2.48 V\ :sup:`-2`
    * - rstep
-     - 17.8 ohm
+     - 0 ohm
      - gout
-     - 2.48 mS
+     - 2.25 mS
    * - gin
-     - -7.0 uS
+     - 39.2 uS
      - cout
-     - 372 fF
+     - 378 fF
    * - cin
-     - 49.6 fF
+     - 163.8 fF
      - abuf
-     - 0.839
+     - 0.840
    * - ggate
-     - 1.18 mS
+     - 0.94 mS
      - rbuf
-     - 178 ohm
+     - 141 ohm
    * - cgate
-     - 2111 fF
+     - 1890 fF
      -
      -
 
-gin comes out slightly negative. It is a remainder of the fit, which lumps the
-switches' junctions and the bank's loss into two-terminal elements, and it
-moves no figure behind 59 ohm of source and coil. At that run the model's gain
-lies within 0.16 dB of the transistors' at every code (0.03 dB at code 8, the
-code of highest gain) and its S11 within 2.1 dB, closest near the match.
+gin now includes the ESD pair, the pad and the off bits' pull-downs at rf_in,
+and rstep comes out at zero in this fit. At that run the model's gain lies
+within 0.36 dB of the transistors' at every code (0.15 dB at code 8, the code
+of highest gain) and its S11 within 1.0 dB.
 
 ``make twotone`` runs a two-tone transient of the transistors, with the
-extracted core, at ff_cold and its code of highest gain, outside CI. At
-commit f6d9714 it gave an IIP3 of -11.16 dBm against the model's -11.10 dBm
-at the same corner and code (design notes, "Model against the transistors'
+extracted core, at ff_cold and its code of highest gain, outside CI. It was
+not rerun with this design. At commit f6d9714, for the earlier design, it
+gave an IIP3 of -11.16 dBm against the model's -11.10 dBm at the same corner
+and code (design notes, "Model against the transistors'
 two tones").
 
 Technique against simulation

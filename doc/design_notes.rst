@@ -831,3 +831,12 @@ power-up deck ``system`` was not run there.
 * ``comparator``: decisions take at most 12.2 ns, the trip points lie within
   2.5 to 4.5 mV, and the settled kick onto a floating hold is at most
   0.12 mV (ff_hot_low_wcs).
+
+Run time with the bonded input and the new rows
+-----------------------------------------------
+
+``.ci/run`` on a clean clone at commit 2755c2a, with an empty HOME and
+shared/ beside it, passed with 115 checks and none failed in 28 min 50 s.
+The main configuration's rows took 1495 s and its three faults 195 s, and
+the core's configuration ran beside it. The margin to 30 minutes is about
+one minute.
