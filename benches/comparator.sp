@@ -18,7 +18,7 @@ Xstrobe_buffer strobe strobe_drive vddd 0 sg13g2_buf_2
 iref_bench vdd iref 10u
 rref_bench vdd iref 10meg
 * no core here, so the replica servo's inputs are grounded
-xbias iref cal_en 0 0 0 vbp vbn ib_det ib_better ib_worse vdd 0 alrim_bias
+xbias iref cal_en 0 0 0 0 vbp vbn ib_det ib_better ib_worse vdd 0 alrim_bias
 
 * det steps by 0.5 mV every 150 ns, from -8 mV to +8 mV about the common mode,
 * while hold is being refreshed, because a det step pulls the floating hold

@@ -34,7 +34,7 @@ Xtrack_buffer track track_drive vddd 0 sg13g2_buf_2
 Iref_bench vdd iref 10u
 Rref_bench vdd iref 10meg
 * no core here, so the replica servo's inputs are grounded
-Xbias iref cal_en 0 0 0 vbp vbn ib_detector ib_better ib_worse vdd 0 alrim_bias
+Xbias iref cal_en 0 0 0 0 vbp vbn ib_detector ib_better ib_worse vdd 0 alrim_bias
 
 Xdetector rf det cal_en ib_detector vdd 0 alrim_detector
 Xtrackhold det track hold vdd 0 alrim_trackhold

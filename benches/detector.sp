@@ -25,7 +25,7 @@ xtrack track track_buffer vddd 0 sg13g2_buf_2
 iref_bench vdd_load iref 10u
 rref_bench vdd_load iref 10meg
 * no core here, so the replica servo's inputs are grounded
-xbias iref cal_en 0 0 0 vbp vbn ib ib_better ib_worse vdd_load 0 alrim_bias
+xbias iref cal_en 0 0 0 0 vbp vbn ib ib_better ib_worse vdd_load 0 alrim_bias
 
 xdetector in det cal_en ib vdd 0 alrim_detector
 xtrackhold det track hold vdd_hold 0 alrim_trackhold

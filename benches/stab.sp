@@ -18,8 +18,8 @@ iprobe 0 fb dc 0 ac {iac}
 * the bias's replica servo broken at rep, probe on the bias side
 vservo rep_bias rep_core dc 0 ac {servo_vac}
 iservo 0 rep_bias dc 0 ac {servo_iac}
-xbias iref_pin cal_en fast out rep_bias vbp vbn ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_bias
-xbuffer out rf_out vbn vdd 0 alrim_buffer
+xbias iref_pin cal_en asleep fast out rep_bias vbp vbn ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_bias
+xbuffer out rf_out vbn asleep vdd 0 alrim_buffer
 cload rf_out 0 200f
 xdetector rf_out det cal_en ib_det vdd 0 alrim_detector
 

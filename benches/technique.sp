@@ -21,9 +21,9 @@ xcore rf_in drain fb b3 b2 b1 b0 fast vbp rep vdd_core 0 alrim_core
 vdrain drain out 0
 vfb out fb 0
 vcore vdd vdd_core 0
-xbias iref_pin cal_en fast out rep vbp vbn ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_bias
+xbias iref_pin cal_en asleep fast out rep vbp vbn ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_bias
 vbuffer out buffer_in 0
-xbuffer buffer_in rf_out vbn vdd 0 alrim_buffer
+xbuffer buffer_in rf_out vbn asleep vdd 0 alrim_buffer
 cload rf_out 0 200f
 xdetector rf_out det cal_en ib_det vdd 0 alrim_detector
 

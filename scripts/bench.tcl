@@ -67,8 +67,8 @@ lext ant coil 109n
 rext coil rf_in 9.2
 .include "@root@/benches/pad.inc"
 xcore rf_in out out b3 b2 b1 b0 fast vbp rep vdd 0 alrim_core
-xbias iref_pin cal_en fast out rep vbp vbn ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_bias
-xbuffer out rf_out vbn vdd 0 alrim_buffer
+xbias iref_pin cal_en asleep fast out rep vbp vbn ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_bias
+xbuffer out rf_out vbn asleep vdd 0 alrim_buffer
 cload rf_out 0 200f
 xdetector rf_out det cal_en ib_det vdd 0 alrim_detector
 }]

@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=iref}
 C {ipin.sym} -400 -580 0 0 {name=p2 lab=cal_en}
+C {ipin.sym} -400 -575 0 0 {name=p13 lab=asleep}
 C {ipin.sym} -400 -570 0 0 {name=p10 lab=fast}
 C {ipin.sym} -400 -565 0 0 {name=p11 lab=out}
 C {iopin.sym} -400 -555 0 0 {name=p12 lab=rep}
@@ -24,7 +25,7 @@ C {lab_pin.sym} 20 -530 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -560 0 0 {name=l4 lab=vss}
 T {long channel for mirror accuracy, 10 uA unit} 40 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 -560 0 0 {name=RFN w=0.5e-6 l=73.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -590 0 0 {name=l5 lab=iref}
+C {lab_pin.sym} 300 -590 0 0 {name=l5 lab=iref_f}
 C {lab_pin.sym} 300 -530 0 0 {name=l6 lab=vbn}
 C {sg13g2_pr/cap_cmim.sym} 500 -560 0 0 {name=CFN model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -590 0 0 {name=l7 lab=vbn}
@@ -32,13 +33,13 @@ C {lab_pin.sym} 500 -530 0 0 {name=l8 lab=vss}
 T {200 kohm and 2 pF, filters the diode's noise from the buffer sink} 320 -620 0 0 0.2 0.2 {}
 T {replica sink and servo} 0 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MN1 l=2u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l9 lab=rep}
+C {lab_pin.sym} 20 -230 0 0 {name=l9 lab=rep_sink}
 C {lab_pin.sym} -20 -200 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} 20 -170 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l12 lab=vss}
 T {five fingers of the diode's 1 um, 50 uA through the core's replica} 40 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MT l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -230 0 0 {name=l13 lab=tail}
+C {lab_pin.sym} 320 -230 0 0 {name=l13 lab=tail_sink}
 C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=iref}
 C {lab_pin.sym} 320 -170 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 -200 0 0 {name=l16 lab=vss}
@@ -74,12 +75,12 @@ C {lab_pin.sym} 900 -330 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 900 -270 0 0 {name=l36 lab=vbp}
 T {2 pF dominant pole, to vdd so that vbp follows the supply} 920 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -560 0 0 {name=MFS l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -590 0 0 {name=l37 lab=iref}
+C {lab_pin.sym} 720 -590 0 0 {name=l37 lab=iref_f}
 C {lab_pin.sym} 680 -560 0 0 {name=l38 lab=fast}
 C {lab_pin.sym} 720 -530 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 720 -560 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -560 0 0 {name=MFSP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -590 0 0 {name=l41 lab=iref}
+C {lab_pin.sym} 920 -590 0 0 {name=l41 lab=iref_f}
 C {lab_pin.sym} 880 -560 0 0 {name=l42 lab=fast_b}
 C {lab_pin.sym} 920 -530 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 920 -560 0 0 {name=l44 lab=vdd}
@@ -141,3 +142,44 @@ C {lab_pin.sym} 300 250 0 0 {name=lw4a lab=rep}
 C {lab_pin.sym} 300 310 0 0 {name=lw4b lab=vss}
 C {lab_pin.sym} 200 250 0 0 {name=lb129 lab=vbn}
 C {lab_pin.sym} 200 310 0 0 {name=lb130 lab=vss}
+T {sleep} 0 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MZ1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=lz1 lab=rep}
+C {lab_pin.sym} -20 500 0 0 {name=lz2 lab=awake}
+C {lab_pin.sym} 20 530 0 0 {name=lz3 lab=rep_sink}
+C {lab_pin.sym} 20 500 0 0 {name=lz4 lab=vss}
+T {series switches open the replica sink and the servo tail; wide, so their drop leaves the legs' drain voltage} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=MZT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 470 0 0 {name=lz5 lab=tail}
+C {lab_pin.sym} 280 500 0 0 {name=lz6 lab=awake}
+C {lab_pin.sym} 320 530 0 0 {name=lz7 lab=tail_sink}
+C {lab_pin.sym} 320 500 0 0 {name=lz8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MZF l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=lz9 lab=iref}
+C {lab_pin.sym} 580 500 0 0 {name=lz10 lab=awake}
+C {lab_pin.sym} 620 530 0 0 {name=lz11 lab=iref_f}
+C {lab_pin.sym} 620 500 0 0 {name=lz12 lab=vss}
+T {cuts vbn's filter from the diode, as wide as the fast switch it feeds} 640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MZN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 470 0 0 {name=lz13 lab=vbn}
+C {lab_pin.sym} 880 500 0 0 {name=lz14 lab=asleep}
+C {lab_pin.sym} 920 530 0 0 {name=lz15 lab=vss}
+C {lab_pin.sym} 920 500 0 0 {name=lz16 lab=vss}
+T {holds vbn and the follower's sink off} 940 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MZP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 0 {name=lz17 lab=vdd}
+C {lab_pin.sym} 1180 500 0 0 {name=lz18 lab=awake}
+C {lab_pin.sym} 1220 530 0 0 {name=lz19 lab=vbp}
+C {lab_pin.sym} 1220 500 0 0 {name=lz20 lab=vdd}
+T {holds vbp, the core pmos and its replica off} 1240 500 0 0 0.2 0.2 {}
+T {minimum inverter for awake} 1500 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 560 0 0 {name=MZIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 530 0 0 {name=lz21 lab=awake}
+C {lab_pin.sym} 1480 560 0 0 {name=lz22 lab=asleep}
+C {lab_pin.sym} 1520 590 0 0 {name=lz23 lab=vss}
+C {lab_pin.sym} 1520 560 0 0 {name=lz24 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 460 0 0 {name=MZIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 430 0 0 {name=lz25 lab=vdd}
+C {lab_pin.sym} 1480 460 0 0 {name=lz26 lab=asleep}
+C {lab_pin.sym} 1520 490 0 0 {name=lz27 lab=awake}
+C {lab_pin.sym} 1520 460 0 0 {name=lz28 lab=vdd}
