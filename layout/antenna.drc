@@ -5,4 +5,5 @@ $topcell ||= $top_cell
 $threads ||= 1
 $run_mode ||= "deep"
 kit = File.join(ENV["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks", "antenna.drc")
-instance_eval(File.read(kit), kit)
+# the deck holds non-ASCII bytes, which a shell with no UTF-8 locale cannot read as text
+instance_eval(File.read(kit, encoding: "UTF-8"), kit)

@@ -7,6 +7,8 @@ module alrim_cal_tb;
 
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       sleep = 1'b0;
+    logic       gain_lo = 1'b0;
     logic       better = 1'b0;
     logic       worse = 1'b0;
     logic [3:0] b;
@@ -15,6 +17,8 @@ module alrim_cal_tb;
     logic       fast;
     logic       cal_en;
     logic       done;
+    logic       asleep;
+    logic       lo;
 
     real        det [0:15];
     real        hold = 0.0;
@@ -62,6 +66,8 @@ module alrim_cal_tb;
             fail($sformatf("fast is %b", fast));
         if (done !== (n >= 65))
             fail($sformatf("done is %b", done));
+        if (asleep !== 1'b0 || lo !== 1'b0)
+            fail($sformatf("asleep is %b and lo is %b with sleep and gain_lo low", asleep, lo));
         if (strobe !== (n >= 17 && n < 65 && (n - 17) % 3 == 2))
             fail($sformatf("strobe is %b", strobe));
         if (n >= 1 && n < 17 && b !== 4'd0)
@@ -78,10 +84,10 @@ module alrim_cal_tb;
     end
 
     // no unknown output once reset has been seen
-    always @(b, strobe, track, fast, cal_en, done) begin
-        if (checking && (^{b, strobe, track, fast, cal_en, done}) === 1'bx)
-            fail($sformatf("unknown output b %b strobe %b track %b fast %b cal_en %b done %b",
-                           b, strobe, track, fast, cal_en, done));
+    always @(b, strobe, track, fast, cal_en, done, asleep, lo) begin
+        if (checking && (^{b, strobe, track, fast, cal_en, done, asleep, lo}) === 1'bx)
+            fail($sformatf("unknown output b %b strobe %b track %b fast %b cal_en %b done %b asleep %b lo %b",
+                           b, strobe, track, fast, cal_en, done, asleep, lo));
     end
 
     task automatic reset_and_run(input real release_offset);
@@ -89,7 +95,7 @@ module alrim_cal_tb;
         edge_count = -1;
         tracked_zero = 1'b0;
         #100;
-        if (b !== 4'd8 || fast !== 1'b1 || cal_en || strobe || track || done)
+        if (b !== 4'd8 || fast !== 1'b1 || cal_en || strobe || track || done || asleep || lo)
             fail("outputs in reset");
         @(negedge clk);
         #(release_offset);

@@ -8,6 +8,7 @@ module alrim_cal_analog #(
     input  logic [3:0] b,
     input  logic       strobe,
     input  logic       track,
+    input  logic       asleep,
     output logic       better,
     output logic       worse
 );
@@ -32,8 +33,14 @@ module alrim_cal_analog #(
     // until the next one, so better and worse stay unknown until then
     always @(posedge strobe) begin
         #(DECISION_DELAY);
-        better = det - hold > THRESHOLD + offset_better;
-        worse  = hold - det > THRESHOLD + offset_worse;
+        better = asleep !== 1'b1 && det - hold > THRESHOLD + offset_better;
+        worse  = asleep !== 1'b1 && hold - det > THRESHOLD + offset_worse;
+    end
+
+    // asleep, the amplifier and the comparators are dead
+    always @(posedge asleep) begin
+        better = 1'b0;
+        worse  = 1'b0;
     end
 
 endmodule

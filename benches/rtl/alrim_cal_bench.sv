@@ -8,14 +8,20 @@ module alrim_cal_bench;
     localparam int  DONE_CYCLES = 100;
     localparam int  AFTER_DONE  = 20;
 
+    // rising edges from a change of sleep or gain_lo to asleep or lo
+    localparam int MODE_EDGES = 3;
+
     // rising edges after release, edge 1 being the first
     localparam int FAST_EDGES  = 8;
     localparam int TRACK_START = 13;
     localparam int SWEEP_START = 17;
     localparam int DONE_EDGE   = 65;
+    localparam int WAKE_FAST   = 8;
 
     logic       clk;
     logic       rst_n;
+    logic       sleep;
+    logic       gain_lo;
     logic       better;
     logic       worse;
     logic [3:0] b;
@@ -24,6 +30,8 @@ module alrim_cal_bench;
     logic       fast;
     logic       cal_en;
     logic       done;
+    logic       asleep;
+    logic       lo;
 
     alrim_cal dut (.*);
 
@@ -31,6 +39,7 @@ module alrim_cal_bench;
         .b      (b),
         .strobe (strobe),
         .track  (track),
+        .asleep (asleep),
         .better (better),
         .worse  (worse)
     );
@@ -46,6 +55,13 @@ module alrim_cal_bench;
     int         edge_count = 0;
     realtime    release_time;
     realtime    done_time;
+
+    // edges since sleep or gain_lo last moved, and whether sleep was high since release
+    int         sleep_edges = 0;
+    int         gain_lo_edges = 0;
+    bit         slept = 1'b0;
+    int         strobe_rises = 0;
+    int         track_rises = 0;
 
     int         reference_first;
     int         reference_last;
@@ -123,12 +139,14 @@ module alrim_cal_bench;
         logic       want_strobe;
         logic       want_track;
         logic       want_done;
+        bit         fast_known;
 
         n = released ? edge_count : 0;
         where = $sformatf("edge %0d", n);
         if (!rising)
             where = {where, " falling"};
 
+        fast_known = 1'b1;
         if (n == 0) begin
             want_b = 4'd8;
             want_fast = 1'b1;
@@ -149,10 +167,26 @@ module alrim_cal_bench;
                 want_b = 4'(reference_code);
             want_track = (n >= TRACK_START && n < SWEEP_START)
                       || (want_strobe && !rising && reference_tracked[(n - SWEEP_START) / 3]);
+
+            // awake after a sleep, the cases check fast themselves
+            if (n >= DONE_EDGE && slept && asleep !== 1'b1)
+                fast_known = 1'b0;
+        end
+
+        // asleep and lo low until done, then the mode inputs once through the synchronizers
+        if (n < DONE_EDGE) begin
+            check_bit("asleep", asleep, 1'b0, where);
+            check_bit("lo", lo, 1'b0, where);
+        end else if (n > DONE_EDGE) begin
+            if (sleep_edges >= MODE_EDGES)
+                check_bit("asleep", asleep, sleep, where);
+            if (gain_lo_edges >= MODE_EDGES)
+                check_bit("lo", lo, gain_lo, where);
         end
 
         check(b === want_b, $sformatf("%s, b is %0d, expected %0d", where, b, want_b));
-        check_bit("fast", fast, want_fast, where);
+        if (fast_known)
+            check_bit("fast", fast, want_fast, where);
         check_bit("cal_en", cal_en, want_cal_en, where);
         check_bit("strobe", strobe, want_strobe, where);
         check_bit("track", track, want_track, where);
@@ -162,10 +196,17 @@ module alrim_cal_bench;
     always @(clk) begin
         if (clk === 1'b1 && released)
             edge_count++;
+        if (clk === 1'b1) begin
+            sleep_edges++;
+            gain_lo_edges++;
+        end
         #1;
         if (checking)
             check_sequence(clk === 1'b1);
     end
+
+    always @(posedge strobe) strobe_rises++;
+    always @(posedge track) track_rises++;
 
     // reset and release
     // rst_n rises 1 to 24 ns after a falling edge, so edge 1 is the next rising edge.
@@ -174,9 +215,9 @@ module alrim_cal_bench;
         released = 1'b0;
         #2;
         check(b === 4'd8 && fast === 1'b1 && cal_en === 1'b0 && strobe === 1'b0
-              && track === 1'b0 && done === 1'b0,
-              $sformatf("2 ns into reset, b %b fast %b cal_en %b strobe %b track %b done %b",
-                        b, fast, cal_en, strobe, track, done));
+              && track === 1'b0 && done === 1'b0 && asleep === 1'b0 && lo === 1'b0,
+              $sformatf("2 ns into reset, b %b fast %b cal_en %b strobe %b track %b done %b asleep %b lo %b",
+                        b, fast, cal_en, strobe, track, done, asleep, lo));
     endtask
 
     task automatic release_reset(input real delay);
@@ -185,6 +226,7 @@ module alrim_cal_bench;
         rst_n = 1'b1;
         edge_count = 0;
         released = 1'b1;
+        slept = sleep;
         release_time = $realtime;
     endtask
 
@@ -227,10 +269,88 @@ module alrim_cal_bench;
         finish_calibration();
     endtask
 
+    // mode inputs, moved between clock edges
+    task automatic drive_sleep(input logic level);
+        @(negedge clk);
+        #10;
+        sleep = level;
+        sleep_edges = 0;
+        if (level)
+            slept = 1'b1;
+    endtask
+
+    task automatic drive_gain_lo(input logic level, input real delay);
+        @(negedge clk);
+        #(delay);
+        gain_lo = level;
+        gain_lo_edges = 0;
+    endtask
+
+    task automatic check_calibrated(input logic want_asleep, input string where);
+        check(b === 4'(reference_code) && done === 1'b1 && cal_en === 1'b0 && strobe === 1'b0
+              && track === 1'b0 && asleep === want_asleep,
+              $sformatf("%s, b %0d done %b cal_en %b strobe %b track %b asleep %b",
+                        where, b, done, cal_en, strobe, track, asleep));
+        if (want_asleep)
+            check(fast === 1'b0 && better === 1'b0 && worse === 1'b0,
+                  $sformatf("%s, fast %b better %b worse %b", where, fast, better, worse));
+    endtask
+
+    // asleep must fall and fast rise on the same edge, then fast holds for the bias wait
+    task automatic wake();
+        int edges;
+        int fast_edges;
+        int strobes;
+        int tracks;
+        strobes = strobe_rises;
+        tracks = track_rises;
+        drive_sleep(1'b0);
+        edges = 0;
+        do begin
+            @(posedge clk);
+            #1;
+            edges++;
+        end while (asleep === 1'b1 && edges < 2 * MODE_EDGES);
+        check(asleep === 1'b0 && edges == MODE_EDGES,
+              $sformatf("asleep is %b %0d edges after sleep fell", asleep, edges));
+        check(fast === 1'b1, "fast did not rise with the wake");
+        fast_edges = 0;
+        while (fast === 1'b1 && fast_edges < 2 * WAKE_FAST) begin
+            fast_edges++;
+            @(posedge clk);
+            #1;
+        end
+        check(fast_edges == WAKE_FAST,
+              $sformatf("fast was high for %0d edges after the wake, expected %0d", fast_edges, WAKE_FAST));
+        repeat (AFTER_DONE) @(posedge clk);
+        #1;
+        check(strobe_rises == strobes && track_rises == tracks,
+              $sformatf("%0d strobes and %0d tracks after the wake",
+                        strobe_rises - strobes, track_rises - tracks));
+        check_calibrated(1'b0, "after the wake");
+        check(fast === 1'b0, "fast still high after the wake");
+    endtask
+
+    task automatic wait_asleep(input logic fast_before);
+        int edges;
+        edges = 0;
+        do begin
+            @(posedge clk);
+            #1;
+            edges++;
+            if (asleep !== 1'b1)
+                check_bit("fast", fast, fast_before, $sformatf("%0d edges after sleep rose", edges));
+        end while (asleep !== 1'b1 && edges < 2 * MODE_EDGES);
+        check(asleep === 1'b1 && fast === 1'b0 && edges == MODE_EDGES,
+              $sformatf("asleep %b fast %b %0d edges after sleep rose", asleep, fast, edges));
+    endtask
+
     logic [3:0] first_run_code;
 
     initial begin
         rst_n = 1'b0;
+        sleep = 1'b0;
+        gain_lo = 1'b0;
         case_name = "power-up";
         #1 checking = 1'b1;
 
@@ -300,6 +420,88 @@ module alrim_cal_bench;
         calibrate(11.0);
         check(b === first_run_code,
               $sformatf("second calibration chose %0d, the first %0d", b, first_run_code));
+
+        // A dead amplifier decides neither better nor worse, so a sweep run asleep
+        // would end on code 7 with first 0 and last 15. No case below has its
+        // reference there.
+        begin_case("power-up asleep");
+        fill_vee(4.0, 300.0, 6.0);
+        set_offsets(0.3, -0.5);
+        drive_sleep(1'b1);
+        calibrate(6.0);
+        check_calibrated(1'b1, "asleep after done");
+
+        begin_case("reset while asleep");
+        fill_parabola(12.0, 0.7);
+        set_offsets(-0.7, 0.9);
+        drive_sleep(1'b1);
+        calibrate(15.0);
+        first_run_code = b;
+        check_calibrated(1'b1, "asleep after the first calibration");
+        @(negedge clk);
+        #10;
+        assert_reset();
+        calibrate(4.0);
+        check(b === first_run_code,
+              $sformatf("calibration after the reset chose %0d, the first %0d", b, first_run_code));
+        check_calibrated(1'b1, "asleep after the second calibration");
+
+        begin_case("sleep during the sweep");
+        fill_parabola(10.5, 0.3);
+        set_offsets(0.9, -0.3);
+        drive_sleep(1'b0);
+        #100;
+        release_reset(8.0);
+        repeat (SWEEP_START + 3 * 6) @(posedge clk);
+        drive_sleep(1'b1);
+        finish_calibration();
+        check_calibrated(1'b1, "asleep after done");
+
+        // the same block, still calibrated
+        case_name = "wake after done";
+        wake();
+
+        case_name = "sleep during the wake";
+        drive_sleep(1'b1);
+        wait_asleep(1'b0);
+        drive_sleep(1'b0);
+        repeat (MODE_EDGES) @(posedge clk);
+        #1;
+        check(asleep === 1'b0 && fast === 1'b1, $sformatf("no wake, asleep %b fast %b", asleep, fast));
+        repeat (2) @(posedge clk);
+        drive_sleep(1'b1);
+        wait_asleep(1'b1);
+        check_calibrated(1'b1, "asleep again");
+        wake();
+
+        // gain_lo high through reset and calibration, then moved after done
+        begin_case("low gain");
+        fill_parabola(5.0, 0.8);
+        set_offsets(-0.3, 0.5);
+        drive_sleep(1'b0);
+        drive_gain_lo(1'b1, 5.0);
+        calibrate(21.0);
+        check(lo === 1'b1, "lo low after done with gain_lo high");
+        drive_gain_lo(1'b0, 17.0);
+        repeat (2 * MODE_EDGES) @(posedge clk);
+        drive_gain_lo(1'b1, 3.0);
+        drive_sleep(1'b1);
+        wait_asleep(1'b0);
+        check(lo === 1'b1, "lo low while asleep with gain_lo high");
+        drive_gain_lo(1'b0, 11.0);
+        repeat (2 * MODE_EDGES) @(posedge clk);
+        drive_gain_lo(1'b1, 22.0);
+        wake();
+        check(lo === 1'b1, "lo low after the wake with gain_lo high");
+        @(negedge clk);
+        #10;
+        assert_reset();
+        calibrate(19.0);
+        check(lo === 1'b1, "lo low after the second calibration with gain_lo high");
+        drive_gain_lo(1'b0, 9.0);
+        repeat (2 * MODE_EDGES) @(posedge clk);
+        #1;
+        check(lo === 1'b0, "lo high with gain_lo low");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

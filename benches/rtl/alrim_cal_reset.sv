@@ -8,6 +8,8 @@ module alrim_cal_reset;
     // inputs stay unknown until driven, the comparators' until their first strobe
     logic       clk;
     logic       rst_n;
+    logic       sleep;
+    logic       gain_lo;
     logic       better;
     logic       worse;
     logic [3:0] b;
@@ -16,6 +18,8 @@ module alrim_cal_reset;
     logic       fast;
     logic       cal_en;
     logic       done;
+    logic       asleep;
+    logic       lo;
 
     alrim_cal dut (.*);
 
@@ -23,6 +27,7 @@ module alrim_cal_reset;
         .b      (b),
         .strobe (strobe),
         .track  (track),
+        .asleep (asleep),
         .better (better),
         .worse  (worse)
     );
@@ -39,7 +44,8 @@ module alrim_cal_reset;
             foreach (b[bit_index])
                 unknown_outputs += $isunknown(b[bit_index]);
             unknown_outputs += $isunknown(strobe) + $isunknown(track) + $isunknown(fast)
-                             + $isunknown(cal_en) + $isunknown(done);
+                             + $isunknown(cal_en) + $isunknown(done) + $isunknown(asleep)
+                             + $isunknown(lo);
         end
     end
 
@@ -61,9 +67,11 @@ module alrim_cal_reset;
         for (int code = 0; code < 16; code++)
             analog.det_mv[code] = 300.0 - 0.5 * (code - 7) * (code - 7);
 
-        // reset first, with the clock still unknown
+        // reset first, with the clock still unknown, asleep and in low gain
         #20;
         rst_n = 1'b0;
+        sleep = 1'b1;
+        gain_lo = 1'b1;
         reset_applied = 1'b1;
         #30;
         clk = 1'b0;
@@ -76,7 +84,14 @@ module alrim_cal_reset;
         rst_n = 1'b1;
         run_to_done();
 
-        // second reset after done
+        // wake, sleep again, and the second reset while asleep
+        @(negedge clk);
+        #10;
+        sleep = 1'b0;
+        repeat (15) @(posedge clk);
+        #10;
+        sleep = 1'b1;
+        repeat (5) @(posedge clk);
         @(negedge clk);
         #10;
         rst_n = 1'b0;

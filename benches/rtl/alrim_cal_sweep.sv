@@ -2,8 +2,8 @@
 
 // bench-only twin of alrim_cal_cosim with a forced sweep after done
 module alrim_cal_sweep (
-    input  logic [3:0]  din,
-    output logic [8:0]  dout
+    input  logic [5:0]  din,
+    output logic [10:0] dout
 );
 
     logic       clk;
@@ -14,6 +14,8 @@ module alrim_cal_sweep (
     logic       fast;
     logic       cal_en;
     logic       done;
+    logic       asleep;
+    logic       lo;
 
     logic [2:0] report;
     logic       sweeping;
@@ -26,16 +28,20 @@ module alrim_cal_sweep (
     assign rst_n = din[1];
 
     alrim_cal cal (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .better (din[2]),
-        .worse  (din[3]),
-        .b      (b),
-        .strobe (strobe),
-        .track  (track),
-        .fast   (fast),
-        .cal_en (cal_en),
-        .done   (done)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .sleep   (din[4]),
+        .gain_lo (din[5]),
+        .better  (din[2]),
+        .worse   (din[3]),
+        .b       (b),
+        .strobe  (strobe),
+        .track   (track),
+        .fast    (fast),
+        .cal_en  (cal_en),
+        .done    (done),
+        .asleep  (asleep),
+        .lo      (lo)
     );
 
     // report and forced sweep after done
@@ -94,7 +100,9 @@ module alrim_cal_sweep (
     end
 
     // the same outputs as alrim_cal_cosim
-    assign dout = {done,
+    assign dout = {lo,
+                   asleep,
+                   done,
                    cal_en || (done && !finished),
                    fast,
                    track,

@@ -9,7 +9,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # drivers and loads
-# clk and rst_n arrive through sg13g2_buf_1, and the comparator's SR latches
+# clk, rst_n, sleep and gain_lo arrive through sg13g2_buf_1, and the comparator's SR latches
 # are taken as equally strong. Every output drives an sg13g2_buf_2 (2.5 fF)
 # into the analog blocks, taken here with its wire.
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
@@ -30,6 +30,17 @@ set_output_delay -clock clk -min 0 [all_outputs]
 
 # reset
 # rst_n is released by the bench with no relation to clk. On the first edge
-# after the release only cal_en and b move, and a flip-flop that sees it one
-# cycle late costs one cycle, so the release is not timed against clk.
+# after the release only cal_en, b and the synchronizers' first stages move,
+# and a flip-flop that sees it one cycle late costs one cycle, so the release
+# is not timed against clk.
 set_false_path -from [get_ports rst_n]
+
+# modes
+# sleep and gain_lo come from the microcontroller's clock and pass two
+# flip-flops before any other logic, so the crossing is not timed. A virtual
+# clock in its own asynchronous group is used instead of a false path, which
+# would leave the first flip-flops as unconstrained endpoints. Its period has
+# no effect.
+create_clock -name mcu_clk -period 50
+set_input_delay -clock mcu_clk 0 [get_ports {sleep gain_lo}]
+set_clock_groups -asynchronous -group clk -group mcu_clk

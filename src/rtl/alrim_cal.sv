@@ -1,6 +1,8 @@
 module alrim_cal (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       sleep,
+    input  logic       gain_lo,
     input  logic       better,
     input  logic       worse,
     output logic [3:0] b,
@@ -8,7 +10,9 @@ module alrim_cal (
     output logic       track,
     output logic       fast,
     output logic       cal_en,
-    output logic       done
+    output logic       done,
+    output logic       asleep,
+    output logic       lo
 );
 
     localparam logic [1:0] WAIT     = 2'd0;
@@ -26,8 +30,25 @@ module alrim_cal (
     logic [4:0] sum;
     logic       store_first;
     logic       store_last;
+    logic [1:0] sleep_sync;
+    logic [1:0] gain_lo_sync;
 
     assign sum = {1'b0, first} + {1'b0, last};
+
+    // mode inputs from the microcontroller
+    // Both are asynchronous to clk and pass two flip-flops. lo follows only
+    // after done, so the sweep always sees the normal gain.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sleep_sync   <= 2'b00;
+            gain_lo_sync <= 2'b00;
+            lo           <= 1'b0;
+        end else begin
+            sleep_sync   <= {sleep_sync[0], sleep};
+            gain_lo_sync <= {gain_lo_sync[0], gain_lo};
+            lo           <= done && gain_lo_sync[1];
+        end
+    end
 
     // main sequence
     // Only cal_en moves on the first edge after rst_n rises, so a release too
@@ -41,6 +62,7 @@ module alrim_cal (
             cal_en   <= 1'b0;
             strobe   <= 1'b0;
             done     <= 1'b0;
+            asleep   <= 1'b0;
             pretrack <= 1'b0;
         end else begin
             case (state)
@@ -81,7 +103,23 @@ module alrim_cal (
                     end
                 end
 
-                default: ;
+                // sleep and wake
+                // A wake repeats the bias wait but not the sweep, because the code
+                // is kept on vddd through sleep.
+                default: begin
+                    if (sleep_sync[1]) begin
+                        asleep <= 1'b1;
+                        fast   <= 1'b0;
+                    end else if (asleep) begin
+                        asleep <= 1'b0;
+                        fast   <= 1'b1;
+                        count  <= 4'd0;
+                    end else if (fast) begin
+                        count <= count + 4'd1;
+                        if (count == 4'd7)
+                            fast <= 1'b0;
+                    end
+                end
             endcase
         end
     end
