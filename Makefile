@@ -69,12 +69,19 @@ technique: all
 	signoff sim signoff/alrim.toml technique --corner tt --samples 0 --out build/technique
 	tclsh scripts/technique.tcl build/technique
 
-# the datasheet's plots from fresh runs on the extracted core
+# the datasheet's plots from fresh runs on the extracted core, drawn in build/plots and copied to doc only
+# once all four are drawn
 plots: all
-	rm -rf build/curves build/cal_plot
+	command -v gnuplot > /dev/null || (apt-get update && apt-get install -y gnuplot-nox)
+	rm -rf build/curves build/cal_plot build/plots
 	signoff sim benches/hand.toml curves --corner tt,ss_hot_bcs --samples 0 --out build/curves
 	signoff sim signoff/alrim.toml cal --corner tt --samples 0 --out build/cal_plot
-	tclsh scripts/plot.tcl build/curves build/cal_plot doc
+	tclsh scripts/plot_tables.tcl build/curves build/cal_plot build/plots
+	gnuplot -e "data='build/plots/gain_s11_tt'; out='build/plots/gain_s11_tt.png'" scripts/gain_s11.gp
+	gnuplot -e "data='build/plots/gain_s11_ss_hot_bcs'; out='build/plots/gain_s11_ss_hot_bcs.png'" scripts/gain_s11.gp
+	gnuplot -e "data='build/plots/noise_figure'; out='build/plots/noise_figure.png'" scripts/noise_figure.gp
+	gnuplot -e "data='build/plots/calibration'; out='build/plots/calibration.png'" scripts/calibration.gp
+	cp build/plots/gain_s11_tt.png build/plots/gain_s11_ss_hot_bcs.png build/plots/noise_figure.png build/plots/calibration.png doc/
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ rext coil rf_in 9.2
 * supplies, reference and bank code
 .include $ROOT/benches/static_code.inc
 
-xdut rf_in rf_out iref_pin b3 b2 b1 b0 fast cal_en asleep lo ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_lna
+xdut rf_in rf_out iref_pin b3 b2 b1 b0 fast cal_en asleep ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_lna
 cload rf_out 0 200f
 xdetector rf_out det cal_en ib_det vdd 0 alrim_detector
 

@@ -26,9 +26,8 @@ xbuf0 b0 b0_in vddd 0 sg13g2_buf_2
 xbuff fast fast_in vddd 0 sg13g2_buf_2
 xbufc cal_en low_in vddd 0 sg13g2_buf_2
 xbufs asleep low_in vddd 0 sg13g2_buf_2
-xbufl lo low_in vddd 0 sg13g2_buf_2
 
-xdut rf_in rf_out iref_pin b3 b2 b1 b0 fast cal_en asleep lo ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_lna
+xdut rf_in rf_out iref_pin b3 b2 b1 b0 fast cal_en asleep ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_lna
 cload rf_out 0 200f
 xdetector rf_out det cal_en ib_det vdd 0 alrim_detector
 

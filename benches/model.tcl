@@ -55,7 +55,29 @@ foreach name {small large} {
     set ${name}_amplitude [model::magnitude [set ${name}_gate]]
     set ${name}_gain [expr {[model::magnitude [set ${name}_output]] / [set ${name}_amplitude]}]
 }
-set k3 [model::cubic $small_amplitude $small_gain $large_amplitude $large_gain]
+set compression_k3 [model::cubic $small_amplitude $small_gain $large_amplitude $large_gain]
+
+# k3 from two tones on the transistors at the best code, -40 and -35 dBm available at 401 and 402 MHz.
+# The first 0.2 us is left out while the bias settles on the rectified tones, and the 50 ps step reads
+# the products within 0.1 dB of a 20 ps step in half the time.
+set levels {-40 -35}
+set tone_settle 0.2e-6
+simulate tones [model::tones_deck $header $root $best $levels $tone_settle 50p]
+set cubics {}
+set products {}
+set intercepts {}
+foreach level $levels result [model::tones_results $dir [llength $levels] $tone_settle] {
+    lassign $result gate_tones output_tones
+    lappend cubics [model::worse_cubic [model::intermodulation_cubics $gate_tones $output_tones]]
+    lappend products [model::product_db $output_tones]
+    lappend intercepts [model::iip3 $level $output_tones]
+}
+set k3 [model::cubic_mean $cubics]
+set slope [measure::slope $levels $products]
+if {$slope < 2.5 || $slope > 3.5} {
+    puts stderr "model: the transistors' third-order products rise [format %.2f $slope] dB a dB, so they are not cubic at these tones"
+    exit 1
+}
 
 # parameters from the small signal: input admittances over every code, the bank from each code,
 # the output node and the follower at the best code
@@ -119,6 +141,10 @@ set gain [lindex $gains $best]
 set model_gain [measure::figure $small_signal gain$best]
 show gain_error_db [expr {abs($model_gain - $gain)}]
 show iip3_dbm $iip3
+foreach level $levels intercept $intercepts {
+    show transistor_iip3_[expr {-$level}]_dbm $intercept
+}
+show im3_slope $slope
 show best_code $best
 show gain_db $gain
 show model_gain_db $model_gain
@@ -141,6 +167,7 @@ show ggate_ms [expr {1e3 * [dict get $parameters ggate]}]
 show cgate_ff [expr {1e15 * [dict get $parameters cgate]}]
 show gm_ms [expr {1e3 * $gm}]
 show k3_per_v2 $k3
+show compression_k3_per_v2 $compression_k3
 show gout_ms [expr {1e3 * [dict get $parameters gout]}]
 show cout_ff [expr {1e15 * [dict get $parameters cout]}]
 show abuf $abuf

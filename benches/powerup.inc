@@ -20,7 +20,15 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 190n 0 190.2n {vddd} {reset_again} {vddd} {reset_again+0.2n} 0 {reset_again+100n} 0 {reset_again+100.2n} {vddd})
 rrst rst_src rst_n 50
 
-xdut rf_in rf_out iref_pin clk rst_n done code3 code2 code1 code0 vdd 0 vddd alrim
+* sleep from the microcontroller, high from the start when sleep_start is 1 and low from sleep_fall;
+* normal gain throughout
+.param sleep_start=0 sleep_fall=1
+vsleep sleep_src 0 pwl(0 {vddd*sleep_start} {sleep_fall} {vddd*sleep_start} {sleep_fall+0.2n} 0)
+rsleep sleep_src sleep 50
+vgain gain_src 0 0
+rgain gain_src gain_lo 50
+
+xdut rf_in rf_out iref_pin clk rst_n sleep gain_lo done code3 code2 code1 code0 vdd 0 vddd alrim
 cload rf_out 0 200f
 cdone done 0 20f
 ccode3 code3 0 20f

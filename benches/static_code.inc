@@ -1,5 +1,5 @@
 * supplies, reference, and a fixed bank code with the calibration off, all through kit buffers
-.param asleep=0 lo=0
+.param asleep=0
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
@@ -19,6 +19,4 @@ xbuf0 b0 b0_in vddd 0 sg13g2_buf_2
 xbuff fast low_in vddd 0 sg13g2_buf_2
 xbufc cal_en low_in vddd 0 sg13g2_buf_2
 vasleep asleep_in 0 {vddd*asleep}
-vlo lo_in 0 {vddd*lo}
 xbufs asleep asleep_in vddd 0 sg13g2_buf_2
-xbufl lo lo_in vddd 0 sg13g2_buf_2

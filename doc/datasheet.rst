@@ -922,14 +922,18 @@ as ``make technique`` does, on the extracted core of commit 46a28ff.
 Curves
 ------
 
-The curves are drawn by ``scripts/plot.tcl`` from the runs that ``make plots``
-makes, on the extracted core with the other cells as schematics, at commit
-46a28ff. Gain, S11 and the noise figure come from ``signoff sim
-benches/hand.toml curves --corner tt,ss_hot_bcs``, which sweeps 380 to
-430 MHz at codes 0, 4, 8, 12 and 15 and at the code of highest gain at
-403.5 MHz (8 at tt, 12 at ss_hot_bcs). The calibration transient comes from
-``signoff sim signoff/alrim.toml cal --corner tt``. ss_hot_bcs is the corner
-of lowest gain and highest noise figure.
+The curves are drawn by gnuplot from the runs that ``make plots`` makes, on
+the extracted core with the other cells as schematics. Gain, S11 and the noise
+figure come from ``signoff sim benches/hand.toml curves --corner
+tt,ss_hot_bcs``, which sweeps 380 to 430 MHz at codes 0, 4, 8, 12 and 15 and
+at the code of highest gain at 403.5 MHz (8 at tt, 12 at ss_hot_bcs). The
+calibration transient comes from ``signoff sim signoff/alrim.toml cal
+--corner tt``. ``scripts/plot_tables.tcl`` collects each figure's curves from
+the run folders into tables with named columns under ``build/plots``, and
+``scripts/gain_s11.gp``, ``scripts/noise_figure.gp`` and
+``scripts/calibration.gp`` draw them. A missing table, an empty curve or a
+gnuplot error stops ``make plots`` before any image in ``doc`` is replaced.
+ss_hot_bcs is the corner of lowest gain and highest noise figure.
 
 .. image:: gain_s11_tt.png
 

@@ -12,6 +12,11 @@ proc model::complex {re im} {
     return [list [measure::number $re "a real part"] [measure::number $im "an imaginary part"]]
 }
 
+proc model::conjugate {a} {
+    lassign $a re im
+    return [list $re [expr {-$im}]]
+}
+
 proc model::db {a} {
     set magnitude [magnitude $a]
     if {$magnitude == 0} {
@@ -141,6 +146,71 @@ proc model::available_dbm {amplitude rs} {
     return [expr {10 * log10($amplitude ** 2 / (8.0 * $rs) / 1e-3)}]
 }
 
+# EMF amplitude of a tone of this available power behind rs
+proc model::emf_amplitude {dbm rs} {
+    return [expr {sqrt(8.0 * [measure::number $rs "a source resistance"] * 1e-3 * 10 ** ([measure::number $dbm "a tone level"] / 10.0))}]
+}
+
+# cubic coefficients k3 (per volt squared) referred to the gate from one two-tone run, below and above
+# the tones, from the phasors at 2 f1 - f2, f1, f2 and 2 f2 - f1 at the gate and at the output. Each
+# product against its own tone gives k3 = 4/3 (product / tone) / (a1 a2), complex where the circuit has
+# memory.
+proc model::intermodulation_cubics {gates outputs} {
+    if {[llength $gates] != 4 || [llength $outputs] != 4} {
+        error "a two-tone cubic needs four gate and four output phasors"
+    }
+    set gates [lmap phasor $gates {complex {*}$phasor}]
+    set outputs [lmap phasor $outputs {complex {*}$phasor}]
+    lassign $gates - first second -
+    lassign $outputs low first_output second_output high
+    if {[magnitude $first] == 0 || [magnitude $second] == 0} {
+        error "a two-tone cubic needs both tones at the gate"
+    }
+    set below [div [mul {1.3333333333333333 0.0} [div $low $first_output]] [mul $first [conjugate $second]]]
+    set above [div [mul {1.3333333333333333 0.0} [div $high $second_output]] [mul $second [conjugate $first]]]
+    return [list $below $above]
+}
+
+# the side with the larger product, as its magnitude with the sign of its real part
+proc model::worse_cubic {cubics} {
+    if {[llength $cubics] != 2} {
+        error "a two-tone cubic has a side below and a side above the tones"
+    }
+    lassign [lmap cubic $cubics {complex {*}$cubic}] below above
+    set worse [expr {[magnitude $below] >= [magnitude $above] ? $below : $above}]
+    if {[magnitude $worse] == 0} {
+        error "the two-tone run has no third-order product"
+    }
+    return [expr {([lindex $worse 0] < 0 ? -1 : 1) * [magnitude $worse]}]
+}
+
+# cubic coefficients read at several tone levels as one: the geometric mean of their magnitudes,
+# which is the mean of their intercepts in dB, with the sign of their sum
+proc model::cubic_mean {values} {
+    if {[llength $values] == 0} {
+        error "no cubic coefficients to average"
+    }
+    set sum 0.0
+    set logarithms 0.0
+    foreach value $values {
+        set value [measure::number $value "a cubic coefficient"]
+        if {$value == 0} {
+            error "a cubic coefficient is zero"
+        }
+        set sum [expr {$sum + $value}]
+        set logarithms [expr {$logarithms + log(abs($value))}]
+    }
+    return [expr {($sum < 0 ? -1 : 1) * exp($logarithms / [llength $values])}]
+}
+
+# the larger of the third-order products at 2 f1 - f2 and 2 f2 - f1, in dB
+proc model::product_db {phasors} {
+    if {[llength $phasors] != 4} {
+        error "a two-tone figure needs four phasors, not [llength $phasors]"
+    }
+    return [expr {max([db [lindex $phasors 0]], [db [lindex $phasors 3]])}]
+}
+
 # IIP3 from the output phasors at 2 f1 - f2, f1, f2 and 2 f2 - f1, each side's intercept, the worse one
 proc model::iip3 {tone_dbm phasors} {
     if {[llength $phasors] != 4} {
@@ -177,6 +247,37 @@ proc model::sweep_deck {header root frequency} {
     }
     append deck ".endc\n.end\n"
     return $deck
+}
+
+# tones of equal level at 401 and 402 MHz on the transistors at one code, one transient a level,
+# each written from the end of its settling over the 1 us that makes the tones and products orthogonal
+proc model::tones_deck {header root code levels settle step} {
+    set deck "$header[bench::receive_path $root $code].param tone=0\n"
+    append deck "vfirst emf middle dc 0 sin(0 {tone} 401e6)\nvsecond middle 0 dc 0 sin(0 {tone} 402e6)\n"
+    append deck ".control\nset num_threads=1\nsave v(xcore.gate) v(rf_out)\n"
+    set index 0
+    foreach level $levels {
+        append deck "alterparam tone=[emf_amplitude $level 50]\nreset\n"
+        append deck "tran $step [expr {$settle + 1e-6}] $settle $step\n"
+        append deck "wrdata tones${index}_gate.txt v(xcore.gate)\nwrdata tones${index}_output.txt v(rf_out)\ndestroy all\n"
+        incr index
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# phasors at 400 to 403 MHz at the gate and at rf_out for each level of tones_deck
+proc model::tones_results {dir count settle} {
+    set results {}
+    for {set index 0} {$index < $count} {incr index} {
+        set row {}
+        foreach node {gate output} {
+            lassign [measure::window [bench::slurp [file join $dir tones${index}_$node.txt]] $settle 1] times values
+            lappend row [phasors $times $values {400e6 401e6 402e6 403e6}]
+        }
+        lappend results $row
+    }
+    return $results
 }
 
 # each code's phasors at ant, rf_in, gate, out and rf_out, with its gain and S11 in dB

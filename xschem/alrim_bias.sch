@@ -183,3 +183,17 @@ C {lab_pin.sym} 1520 430 0 0 {name=lz25 lab=vdd}
 C {lab_pin.sym} 1480 460 0 0 {name=lz26 lab=asleep}
 C {lab_pin.sym} 1520 490 0 0 {name=lz27 lab=awake}
 C {lab_pin.sym} 1520 460 0 0 {name=lz28 lab=vdd}
+T {start of the servo} 0 700 0 0 0.3 0.3 {}
+T {Asleep, the core's output and the replica fall near vss, below the servo pair's input range, so the servo
+cannot start by itself. While fast is high, vbp is tied to rep, which makes the replica a diode on its 50 uA sink.} 0 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MSTN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 870 0 0 {name=ls13 lab=rep}
+C {lab_pin.sym} 580 900 0 0 {name=ls14 lab=fast}
+C {lab_pin.sym} 620 930 0 0 {name=ls15 lab=vbp}
+C {lab_pin.sym} 620 900 0 0 {name=ls16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MSTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 870 0 0 {name=ls17 lab=rep}
+C {lab_pin.sym} 780 900 0 0 {name=ls18 lab=fast_b}
+C {lab_pin.sym} 820 930 0 0 {name=ls19 lab=vbp}
+C {lab_pin.sym} 820 900 0 0 {name=ls20 lab=vdd}
+T {transmission gate from rep onto vbp} 840 900 0 0 0.2 0.2 {}
