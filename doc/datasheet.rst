@@ -16,14 +16,14 @@ Block diagram
      50 ohm --[109 nH, Q 30]--------+--[bank b3..b0]--+--gate--[inverter]--out--[follower]--+-- rf_out
                                   rf_in               +--[Rf rppd]---------+                  |  200 fF
                                                        replica --rep--+    |                  |
-     iref 10 uA --> alrim_bias (replica servo) --> vbp (inverter), vbn (follower), detector and comparator bias
+     iref 10 uA --> alrim_bias (replica servo, sleep switches) --> vbp (inverter), vbn (follower), detector and comparator bias
                                                                                               |
           +--------------------------------- det <-- alrim_detector <-------------------------+
           |                                   |
           +--> alrim_comparator x2 <-- hold <-- alrim_trackhold
                   | better, worse                   ^ track
-     clk 20 MHz --> alrim_cal (SystemVerilog, under d_cosim) --> code[3:0], strobe, track, fast, cal_en, done
-     rst_n      -->
+     clk 20 MHz --> alrim_cal (SystemVerilog, under d_cosim) --> code[3:0], strobe, track, fast, cal_en, done, asleep
+     rst_n, sleep, gain_lo -->
 
 Signal path
 -----------
@@ -283,6 +283,57 @@ commit f6d9714. The detailed router skips the LEF58_ENCLOSURE rules of the
 contacts and vias (warning DRT-0349), so its count does not cover via
 enclosure, and no KLayout DRC was run on the block.
 
+Sleep
+-----
+
+An implant listens for a few percent of the time, so ALRIM has a sleep that
+keeps its calibrated code. Asserting sleep (high) after done opens every
+mirror leg of alrim_bias and alrim_buffer with a series switch, holds vbp at
+vdd and vbn at vss, and leaves the reference current flowing into its own
+diode. The core needs no switch of its own, because its PMOS and the replica
+are off with vbp at vdd, and the calibration blocks are already off with
+cal_en low. alrim_cal keeps the code on vddd through sleep and does not
+recalibrate on waking.
+
+::
+
+    clk     _|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_
+    sleep   ------\_________________________________________
+    asleep  ----------------\_______________________________
+    fast    ________________/------- 8 cycles ------\_______
+    code    ===================== kept ====================
+    done    -------------------------------------------------
+
+sleep passes two flip-flops, so asleep follows it two to three clock cycles
+later. On waking, fast is high for the 8 cycles of the bias wait, as at
+power-up. While fast is high the replica is tied to vbp as a diode on its
+50 uA sink and the filters of vbn and the PMOS gate are shorted, so that the
+servo starts from the state that a long sleep leaves, with the core's output
+and the replica's drain near vss. A sleep asserted during reset or during the
+calibration takes effect one clock cycle after done, because a calibration
+of a sleeping amplifier would judge a dead detector. A new rst_n pulse always
+recalibrates, asleep or not.
+
+SLEEP_TABLE
+
+Power-up order
+--------------
+
+The calibration assumes that iref is within 1 percent of 10 uA before rst_n
+rises. A reference that arrives after the bias wait leaves the receive
+current low for microseconds, and the codes are then judged on a moving bias.
+
+LATE_TABLE
+
+Low gain
+--------
+
+The gain_lo input is carried through alrim_cal, which holds the normal gain
+during calibration and drives lo only after done, but the core has no
+low-gain divider, so lo drives no device and gain_lo has no effect on the
+receive path. The design notes give the three attempts and the reason, and
+the item stands in ``signoff/pending``.
+
 Ports
 -----
 
@@ -307,9 +358,15 @@ Ports
    * - rst_n
      - in
      - asynchronous reset, active low
+   * - sleep
+     - in
+     - high asleep, asynchronous, takes effect after done
+   * - gain_lo
+     - in
+     - low-gain request, asynchronous; the core has no low-gain divider yet, so it has no effect
    * - done
      - out
-     - high once calibration has finished
+     - high once calibration has finished, and through sleep
    * - code3 to code0
      - out
      - the bank code in use (the bank's own drive lines)
@@ -923,14 +980,14 @@ Curves
 ------
 
 The curves are drawn by gnuplot from the runs that ``make plots`` makes, on
-the extracted core with the other cells as schematics. Gain, S11 and the noise
-figure come from ``signoff sim benches/hand.toml curves --corner
-tt,ss_hot_bcs``, which sweeps 380 to 430 MHz at codes 0, 4, 8, 12 and 15 and
-at the code of highest gain at 403.5 MHz (8 at tt, 12 at ss_hot_bcs). The
-calibration transient comes from ``signoff sim signoff/alrim.toml cal
---corner tt``. ``scripts/plot_tables.tcl`` collects each figure's curves from
-the run folders into tables with named columns under ``build/plots``, and
-``scripts/gain_s11.gp``, ``scripts/noise_figure.gp`` and
+the extracted core with the other cells as schematics, at commit adcfa8c.
+Gain, S11 and the noise figure come from ``signoff sim benches/hand.toml
+curves --corner tt,ss_hot_bcs``, which sweeps 380 to 430 MHz at codes 0, 4, 8,
+12 and 15 and at the code of highest gain at 403.5 MHz (8 at tt, 12 at
+ss_hot_bcs). The calibration transient comes from ``signoff sim
+signoff/alrim.toml cal --corner tt``. ``scripts/plot_tables.tcl`` collects
+each figure's curves from the run folders into tables with named columns under
+``build/plots``, and ``scripts/gain_s11.gp``, ``scripts/noise_figure.gp`` and
 ``scripts/calibration.gp`` draw them. A missing table, an empty curve or a
 gnuplot error stops ``make plots`` before any image in ``doc`` is replaced.
 ss_hot_bcs is the corner of lowest gain and highest noise figure.

@@ -840,3 +840,87 @@ shared/ beside it, passed with 115 checks and none failed in 28 min 50 s.
 The main configuration's rows took 1495 s and its three faults 195 s, and
 the core's configuration ran beside it. The margin to 30 minutes is about
 one minute.
+
+Sleep switches and the receive current
+--------------------------------------
+
+Every mirror leg of alrim_bias and alrim_buffer is opened by a series NMOS
+while asleep. The first follower sink switch, 20 um at the sink's source,
+took the receive current at tt from 0.529 to 0.517 mA, because each
+millivolt across it comes off the sink's gate-source voltage. Moved to the
+drain at rf_out, a 10 um switch sees only about 0.5 V of gate drive there,
+and its drop of about 0.1 V still cost 8 uA through the sink's output
+conductance. The switch now sits at the source again, 80 um wide with its
+full gate drive, and the replica and servo-tail switches were widened to
+8 and 2 um. The current bench then reads 0.526 mA at tt (``signoff sim
+signoff/alrim.toml current --corner tt`` at commit 7713576).
+
+Waking from a long sleep
+------------------------
+
+The wake bench starts from the operating point with sleep asserted, which is
+where a long sleep leaves every node. In the first run the amplifier never
+woke: 1 us after sleep fell, vbp was still at 1.19 V and the tone gain at tt
+was -2.5 dB. Asleep, the inverter's PMOS and its replica are off, so the
+core's output leaks down to about 60 mV and the replica's drain to vss once
+its sink closes. Both inputs of the servo's NMOS pair are then below its
+input range, the tail starves, and the servo holds vbp wherever it is. At
+power-up the supply ramp and the reference arriving with it lift these nodes
+capacitively, which is why the power-up benches never showed it.
+
+The first fix tied vbp, while fast is high, to a PMOS diode of one 6.25 um
+finger on a 10 uA mirror leg. It woke the amplifier at tt (0.09 dB from the
+settled gain 1 us after sleep fell), but at ss_cold the diode left vbp at
+0.65 V against about 0.55 V in operation, the replica stayed off when fast
+fell, and the gain 1 us after the wake was -1.6 dB (1.0 dB short at ss_hot).
+The fix that stands ties vbp to rep through a transmission gate while fast is
+high, so the replica becomes a diode on its own 50 uA sink and sets vbp at
+the inverter's current density at every corner. When fast falls, rep and the
+output are near their working voltages and the servo takes over. The wake
+bench then reads 0.016, 0.051, 0.235, 0.044 and 0.058 dB at tt, ss_hot,
+ss_cold, ff_cold and ss_hot_bcs against the 0.5 dB row (``signoff sim
+signoff/alrim.toml wake`` at the five corners, commit adcfa8c).
+
+Low-gain divider and the noise figure
+-------------------------------------
+
+The low-gain mode is not built. Three attempts were made on the extracted core
+at ss_hot_bcs and tt, with the new devices typed into a copy of its extracted
+netlist and the ac bench's sweep and noise run in ngspice by hand. Without
+any of them the code of highest small-signal gain at ss_hot_bcs is 12, with a
+noise figure of 3.09 dB there.
+
+1. The divider of the plan: a series capacitor and a shunt capacitor between
+   the bank's node and the inverter's gates, bypassed in normal mode by an
+   NMOS switch, with a second feedback resistor switched onto the bank's node
+   in low gain to keep the real part of the match. With the switch's gate
+   driven straight from its inverter, that inverter's channel noise reached
+   the gates through the switch's gate capacitance and the noise figure was
+   4.52 dB. Behind a 200 kohm gate resistor, as the bank's switches have, a
+   100 um switch still gave 3.44 dB and 200 and 300 um gave 3.56 and 3.59 dB,
+   and a smaller shunt capacitor to recentre the bank made it worse (3.83 to
+   4.28 dB). The switch carries the whole loop current of the match and sees
+   about 89 ohm of source resistance there, so each ohm of it costs about as
+   much as an ohm of the coil.
+2. A series capacitor of 8 to 15 pF kept in normal mode, with the shunt
+   capacitor at the gates and the fixed capacitor enlarged to recentre the
+   bank. The normal mode kept its noise figure (3.10 to 3.14 dB at code 12),
+   because the series capacitor is part of the match and makes no noise. In
+   low gain a shunt capacitor of 8 to 24 pF at the gates gave 10 to 26 dB less
+   gain, but S11 of -0.6 to -2.6 dB.
+3. An analysis with the admittances read from these runs, in place of a
+   third netlist. At the matched code the bank's node is 40.8 - j135 ohm in
+   series form. A large shunt at the gates turns the series capacitor of the
+   second attempt into a plain 8 pF, whose 20 mS of susceptance caps the real
+   part that the bank's node can show at 25 ohm, under the 40.8 ohm that the
+   match needs. A series capacitor small enough to avoid that (about 4 pF)
+   needs a bank three times as large to centre the normal mode. Without a
+   series element, the loop current is set by the match, so 10 dB less at the
+   gates leaves the gates' node under 45 ohm while the match needs 40.8 ohm of
+   real part there, and the bank must lose about 1.2 pF at code 8 in low gain,
+   more than the whole fixed capacitor.
+
+The low-gain mode needs a change of the plan, for example a larger fixed
+capacitor whose low-gain section is switched like a bank bit, or a code
+offset applied in low gain. alrim_cal already carries gain_lo and lo, and lo
+drives no device.

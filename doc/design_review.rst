@@ -293,8 +293,8 @@ Review of the signed-off design
 The design that met every locked row was read and run outside CI: every
 netlist and bench, the layout with the kit's KLayout decks, simulations at
 new seeds and crossings, and the plan's section on the part as the
-microcontroller meets it. R15 to R19 are covered by later work, named in the
-table, and stand in ``signoff/pending`` until it is done.
+microcontroller meets it. R17 and R18 are now built. R15, R16 and R19 stand
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -392,17 +392,101 @@ table, and stand in ``signoff/pending`` until it is done.
    * - R17
      - A power-up or reset while asleep would calibrate a dead amplifier.
      - high
-     - Later work: alrim_cal keeps the amplifier awake from rst_n's release
-       until done.
-     - Open in ``signoff/pending``.
+     - alrim_cal keeps the amplifier awake (asleep low, normal gain) from
+       reset until done, and a sleep raised before done takes effect one
+       clock after it. A wake repeats the bias wait and keeps the code.
+     - Run now: the logic bench's cases of power-up asleep, reset while
+       asleep, sleep during the sweep, wake and sleep during the wake, each
+       against the code of the same run without sleep, and
+       sleep_sequence_code and sleep_sequence_gain of ``system_sleep``, the
+       whole circuit from power-up with sleep high.
    * - R18
      - Asleep, the mirrors would still draw the reference.
      - high
-     - Later work: every mirror leg opened by a series switch.
-     - Open in ``signoff/pending``.
+     - Every mirror leg of alrim_bias and alrim_buffer is opened by a series
+       switch, vbp is held at vdd and vbn at vss, and the reference flows
+       into its own diode. The core needs no switch, because its PMOS and
+       replica are off with vbp at vdd.
+     - Run now: sleep_current of ``sleep`` at every corner and
+       sleep_current_hot at ff, 85 C, 1.32 V, with the reference's current
+       printed apart.
    * - R19
      - A low-gain mode that only loses ahead of the gate cannot reach an
        IIP3 of -5 dBm.
      - high
-     - Later work: a capacitive divider at the gates in low gain.
+     - Not built. The planned bypass switch carries the match's whole loop
+       current and costs 0.35 dB of noise figure at ss_hot_bcs, and forms
+       without it cannot keep the match at the calibrated code.
+     - Open in ``signoff/pending``, with three recorded attempts in the
+       design notes.
+
+Review of the bonded and biased design
+--------------------------------------
+
+The design with the pad and ESD at rf_in, the replica servo and the redrawn
+core was read as netlists and noise logs, run from a clean clone with an
+empty HOME, checked with the kit's KLayout decks, and run at new seeds and
+crossings. R21 and R23's drawing of the other blocks are later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R20
+     - ``.ci/run`` failed where no UTF-8 locale is set, because
+       ``layout/antenna.drc`` read the kit's antenna deck in the default
+       encoding.
+     - high
+     - The deck is read as UTF-8, and ``.ci/run`` sets C.UTF-8 itself.
+     - ``.ci/run`` on a clean clone under ``env -i`` with only PATH and
+       PDK_ROOT and an empty HOME.
+   * - R21
+     - The detector's slope is 13.8 mV/dB at ss_hot_bcs, under the plan's
+       15 mV/dB.
+     - medium
+     - Later work: a row of the project's own for the slope at every corner
+       and on the samples.
      - Open in ``signoff/pending``.
+   * - R22
+     - The power-up order that calibration assumes was not stated, and a
+       reference arriving after the bias wait leaves the current low for
+       microseconds.
+     - low
+     - The datasheet states that iref must be within 1 percent of 10 uA
+       before rst_n rises, with the settle time from a late reference.
+     - Run now: late_reference_settle of ``late_reference`` at tt and
+       ss_cold, with the reference arriving 3 us after the supply.
+   * - R23
+     - The noise figure's margin at ss_hot_bcs is spent by the buffer and
+       the resistors.
+     - medium
+     - The sleep switches sit outside the signal path, and the low-gain
+       bypass switch was not built because of its 0.35 dB. The drawing of
+       the buffer and the bias is later work.
+     - Run now: the nf row at ss_hot_bcs in ``cal``.
+   * - R24
+     - Two rows of ``signoff/pending`` asked the kit notes for changes that
+       they already carry.
+     - low
+     - Both rows were removed.
+     - ``signoff/pending``.
+   * - R25
+     - The plan asked for an own antenna deck in a configuration of kind
+       analog, which signoff does not take.
+     - low
+     - The kit's deck runs through ``make antenna`` in ``make test`` and as
+       fault_antenna's own test, with the tool item listed.
+     - Run now: ``make antenna`` and fault_antenna.
+   * - R26
+     - The model's IIP3 was 5 dB optimistic at ff_cold and 4 dB pessimistic
+       at ss_cold, because its cubic term came from two single-tone gains.
+     - medium
+     - See the design notes' section on the model against the
+       transistors' two tones.
+     - Run by hand: ``make twotone`` at ff_cold and ss_cold beside the
+       model, recorded in the design notes.

@@ -159,7 +159,13 @@ C {lab_pin.sym} 620 470 0 0 {name=lz9 lab=iref}
 C {lab_pin.sym} 580 500 0 0 {name=lz10 lab=awake}
 C {lab_pin.sym} 620 530 0 0 {name=lz11 lab=iref_f}
 C {lab_pin.sym} 620 500 0 0 {name=lz12 lab=vss}
-T {cuts vbn's filter from the diode, as wide as the fast switch it feeds} 640 440 0 0 0.2 0.2 {}
+T {cuts vbn's filter from the diode, as wide as the fast switch it feeds; a transmission gate,
+because the nmos alone is nearly off at ss_cold with the diode's 0.62 V on its source} 640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 560 0 0 {name=MZFP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 530 0 0 {name=lz29 lab=iref_f}
+C {lab_pin.sym} 680 560 0 0 {name=lz30 lab=asleep}
+C {lab_pin.sym} 720 590 0 0 {name=lz31 lab=iref}
+C {lab_pin.sym} 720 560 0 0 {name=lz32 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MZN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 470 0 0 {name=lz13 lab=vbn}
 C {lab_pin.sym} 880 500 0 0 {name=lz14 lab=asleep}
@@ -185,15 +191,38 @@ C {lab_pin.sym} 1520 490 0 0 {name=lz27 lab=awake}
 C {lab_pin.sym} 1520 460 0 0 {name=lz28 lab=vdd}
 T {start of the servo} 0 700 0 0 0.3 0.3 {}
 T {Asleep, the core's output and the replica fall near vss, below the servo pair's input range, so the servo
-cannot start by itself. While fast is high, vbp is tied to rep, which makes the replica a diode on its 50 uA sink.} 0 740 0 0 0.2 0.2 {}
+cannot start by itself. While fast is high and cal_en low (a wake, or reset), vbp is tied to rep, which makes
+the replica a diode on its 50 uA sink. During calibration's bias wait the servo alone holds vbp, because the
+tie's release would cost the start-up row about 400 ns.} 0 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MSTN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=ls13 lab=rep}
 C {lab_pin.sym} 580 900 0 0 {name=ls14 lab=fast}
-C {lab_pin.sym} 620 930 0 0 {name=ls15 lab=vbp}
+C {lab_pin.sym} 620 930 0 0 {name=ls15 lab=tie_n}
 C {lab_pin.sym} 620 900 0 0 {name=ls16 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MSTN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 970 0 0 {name=ls21 lab=tie_n}
+C {lab_pin.sym} 580 1000 0 0 {name=ls22 lab=cal_en_b}
+C {lab_pin.sym} 620 1030 0 0 {name=ls23 lab=vbp}
+C {lab_pin.sym} 620 1000 0 0 {name=ls24 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MSTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=ls17 lab=rep}
 C {lab_pin.sym} 780 900 0 0 {name=ls18 lab=fast_b}
-C {lab_pin.sym} 820 930 0 0 {name=ls19 lab=vbp}
+C {lab_pin.sym} 820 930 0 0 {name=ls19 lab=tie_p}
 C {lab_pin.sym} 820 900 0 0 {name=ls20 lab=vdd}
-T {transmission gate from rep onto vbp} 840 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MSTP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=ls25 lab=tie_p}
+C {lab_pin.sym} 780 1000 0 0 {name=ls26 lab=cal_en}
+C {lab_pin.sym} 820 1030 0 0 {name=ls27 lab=vbp}
+C {lab_pin.sym} 820 1000 0 0 {name=ls28 lab=vdd}
+T {transmission gate from rep onto vbp, two in series each side} 840 900 0 0 0.2 0.2 {}
+T {minimum inverter for cal_en_b} 1140 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1000 0 0 {name=MCIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 970 0 0 {name=ls29 lab=cal_en_b}
+C {lab_pin.sym} 1080 1000 0 0 {name=ls30 lab=cal_en}
+C {lab_pin.sym} 1120 1030 0 0 {name=ls31 lab=vss}
+C {lab_pin.sym} 1120 1000 0 0 {name=ls32 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 900 0 0 {name=MCIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 870 0 0 {name=ls33 lab=vdd}
+C {lab_pin.sym} 1080 900 0 0 {name=ls34 lab=cal_en}
+C {lab_pin.sym} 1120 930 0 0 {name=ls35 lab=cal_en_b}
+C {lab_pin.sym} 1120 900 0 0 {name=ls36 lab=vdd}

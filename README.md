@@ -13,14 +13,14 @@ power-up calibration tunes the bank to the peak of a 403.5 MHz tone.
  50 ohm --[109 nH, Q 30]-----+--[bank b3..b0]--+--gate--[inverter]--out--[follower]--+-- rf_out
                            rf_in               +--[Rf rppd]---------+                  |  200 fF
                                                 replica --rep--+    |                  |
- iref 10 uA --> alrim_bias (replica servo) --> vbp (inverter), vbn (follower), detector and comparator bias
+ iref 10 uA --> alrim_bias (replica servo, sleep switches) --> vbp (inverter), vbn (follower), detector and comparator bias
                                                                                        |
       +--------------------------------- det <-- alrim_detector <----------------------+
       |                                   |
       +--> alrim_comparator x2 <-- hold <-- alrim_trackhold
               | better, worse                   ^ track
- clk 20 MHz --> alrim_cal (SystemVerilog, under d_cosim) --> code[3:0], strobe, track, fast, cal_en, done
- rst_n      -->
+ clk 20 MHz --> alrim_cal (SystemVerilog, under d_cosim) --> code[3:0], strobe, track, fast, cal_en, done, asleep
+ rst_n, sleep, gain_lo -->
 ```
 
 The bank and the coil are split on purpose. The match's centre frequency
@@ -95,7 +95,7 @@ The project needs these tools on the machine: `signoff` (the project's
 sign-off command), ngspice 45 with its d_cosim support for Icarus, xschem,
 Icarus Verilog 13, OpenVAF, Magic and Netgen, KLayout's Python module under
 `$PYTHON_EXE`, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys,
-tcllib, ImageMagick (`magick`, for `make plots` only), and the IHP SG13G2
+tcllib, gnuplot (for `make plots`, which installs Debian's gnuplot-nox when it is missing), and the IHP SG13G2
 kit in `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failure is on the list of open
 items.
