@@ -9,23 +9,9 @@ rext coil rf_in 9.2
 .include $ROOT/benches/pad.inc
 
 * the supply ramps at 0 and fast falls at 900 ns, but the reference ramps only from 3 us
-vdd vdd 0 pwl(0 0 100n {vdd})
-vddd vddd 0 pwl(0 0 100n {vddd})
 iref vdd iref_pin pwl(0 0 3u 0 3.1u 10u)
 rref vdd iref_pin 10meg
-vfast fast_in 0 pwl(0 0 100n {vddd} 900n {vddd} 900.2n 0)
-vb3 b3_in 0 pwl(0 0 100n {vddd*floor(code/8)})
-vb2 b2_in 0 pwl(0 0 100n {vddd*(floor(code/4)-2*floor(code/8))})
-vb1 b1_in 0 pwl(0 0 100n {vddd*(floor(code/2)-2*floor(code/4))})
-vb0 b0_in 0 pwl(0 0 100n {vddd*(code-2*floor(code/2))})
-vlow low_in 0 0
-xbuf3 b3 b3_in vddd 0 sg13g2_buf_2
-xbuf2 b2 b2_in vddd 0 sg13g2_buf_2
-xbuf1 b1 b1_in vddd 0 sg13g2_buf_2
-xbuf0 b0 b0_in vddd 0 sg13g2_buf_2
-xbuff fast fast_in vddd 0 sg13g2_buf_2
-xbufc cal_en low_in vddd 0 sg13g2_buf_2
-xbufs asleep low_in vddd 0 sg13g2_buf_2
+.include $ROOT/benches/ramp_code.inc
 
 xdut rf_in rf_out iref_pin b3 b2 b1 b0 fast cal_en asleep ib_det ib_cmp0 ib_cmp1 vdd 0 alrim_lna
 cload rf_out 0 200f

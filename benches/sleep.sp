@@ -16,16 +16,8 @@ iref vref iref_pin 10u
 rref vref iref_pin 10meg
 
 * the calibrated code held on vddd, sleep asserted, every calibration control low
-vb3 b3_in 0 {vddd*floor(code/8)}
-vb2 b2_in 0 {vddd*(floor(code/4)-2*floor(code/8))}
-vb1 b1_in 0 {vddd*(floor(code/2)-2*floor(code/4))}
-vb0 b0_in 0 {vddd*(code-2*floor(code/2))}
-vlow low_in 0 0
+.include $ROOT/benches/bank_code.inc
 vhigh high_in 0 {vddd}
-xbuf3 b3 b3_in vddd 0 sg13g2_buf_2
-xbuf2 b2 b2_in vddd 0 sg13g2_buf_2
-xbuf1 b1 b1_in vddd 0 sg13g2_buf_2
-xbuf0 b0 b0_in vddd 0 sg13g2_buf_2
 xbuff fast low_in vddd 0 sg13g2_buf_2
 xbufc cal_en low_in vddd 0 sg13g2_buf_2
 xbufs asleep high_in vddd 0 sg13g2_buf_2

@@ -17,15 +17,7 @@ rref vdd iref_pin 10meg
 * sleep falls at 50 ns and fast is high for the 8 clock cycles of the bias wait, as alrim_cal drives them
 vasleep asleep_in 0 pwl(0 {vddd*asleep_start} 50n {vddd*asleep_start} 50.2n 0)
 vfast fast_in 0 pwl(0 0 50n 0 50.2n {vddd*asleep_start} 450n {vddd*asleep_start} 450.2n 0)
-vb3 b3_in 0 {vddd*floor(code/8)}
-vb2 b2_in 0 {vddd*(floor(code/4)-2*floor(code/8))}
-vb1 b1_in 0 {vddd*(floor(code/2)-2*floor(code/4))}
-vb0 b0_in 0 {vddd*(code-2*floor(code/2))}
-vlow low_in 0 0
-xbuf3 b3 b3_in vddd 0 sg13g2_buf_2
-xbuf2 b2 b2_in vddd 0 sg13g2_buf_2
-xbuf1 b1 b1_in vddd 0 sg13g2_buf_2
-xbuf0 b0 b0_in vddd 0 sg13g2_buf_2
+.include $ROOT/benches/bank_code.inc
 xbuff fast fast_in vddd 0 sg13g2_buf_2
 xbufc cal_en low_in vddd 0 sg13g2_buf_2
 xbufs asleep asleep_in vddd 0 sg13g2_buf_2

@@ -873,13 +873,27 @@ finger on a 10 uA mirror leg. It woke the amplifier at tt (0.09 dB from the
 settled gain 1 us after sleep fell), but at ss_cold the diode left vbp at
 0.65 V against about 0.55 V in operation, the replica stayed off when fast
 fell, and the gain 1 us after the wake was -1.6 dB (1.0 dB short at ss_hot).
-The fix that stands ties vbp to rep through a transmission gate while fast is
+The second fix ties vbp to rep through a transmission gate while fast is
 high, so the replica becomes a diode on its own 50 uA sink and sets vbp at
 the inverter's current density at every corner. When fast falls, rep and the
 output are near their working voltages and the servo takes over. The wake
-bench then reads 0.016, 0.051, 0.235, 0.044 and 0.058 dB at tt, ss_hot,
+bench then read 0.016, 0.051, 0.235, 0.044 and 0.058 dB at tt, ss_hot,
 ss_cold, ff_cold and ss_hot_bcs against the 0.5 dB row (``signoff sim
 signoff/alrim.toml wake`` at the five corners, commit adcfa8c).
+
+The same tie broke the power-up start-up row. In the power-up deck at
+commit adcfa8c the core's bias settled at 970 ns at tt (590 ns before),
+because the servo must move vbp from the diode's value to its own once fast
+falls, and vbn and the follower's sink had not settled at ss_cold by the
+first code step (1050 ns against the 1000 ns row). The second cause was the
+sleep switch that cuts vbn's filter from the reference diode: an NMOS whose
+source sits at the diode's 0.62 V is nearly off at ss_cold with 1.08 V on its
+gate, so vbn charged through the 200 kohm filter. The tie is now closed only
+while fast is high and cal_en low, which is the wake and the reset, not the
+calibration's bias wait, and the cut is a transmission gate. The power-up
+deck then read 590, 430 and 350 ns at tt, ss_cold and ss_hot_bcs, and the
+wake bench 0.019, 0.236 and 0.046 dB at tt, ss_cold and ss_hot (``signoff
+sim signoff/alrim.toml system`` and ``wake`` at commit f41cc2a).
 
 Low-gain divider and the noise figure
 -------------------------------------
@@ -896,12 +910,13 @@ noise figure of 3.09 dB there.
    in low gain to keep the real part of the match. With the switch's gate
    driven straight from its inverter, that inverter's channel noise reached
    the gates through the switch's gate capacitance and the noise figure was
-   4.52 dB. Behind a 200 kohm gate resistor, as the bank's switches have, a
-   100 um switch still gave 3.44 dB and 200 and 300 um gave 3.56 and 3.59 dB,
-   and a smaller shunt capacitor to recentre the bank made it worse (3.83 to
-   4.28 dB). The switch carries the whole loop current of the match and sees
-   about 89 ohm of source resistance there, so each ohm of it costs about as
-   much as an ohm of the coil.
+   4.52 dB. Behind a 200 kohm gate resistor, as the bank's switches have,
+   and with the shunt capacitor trimmed to keep code 12 the best, switches
+   of 100, 200, 300, 400 and 600 um gave 3.67, 3.37, 3.29, 3.24 and
+   3.23 dB. Wider ones move the best code down to 8 with their junctions.
+   The switch carries the whole loop current of the match and sees about
+   89 ohm of source resistance there, so each ohm of it costs about as much
+   as an ohm of the coil, and even 600 um spends 0.14 dB of the margin.
 2. A series capacitor of 8 to 15 pF kept in normal mode, with the shunt
    capacitor at the gates and the fixed capacitor enlarged to recentre the
    bank. The normal mode kept its noise figure (3.10 to 3.14 dB at code 12),

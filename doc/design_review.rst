@@ -415,8 +415,9 @@ in ``signoff/pending``.
        IIP3 of -5 dBm.
      - high
      - Not built. The planned bypass switch carries the match's whole loop
-       current and costs 0.35 dB of noise figure at ss_hot_bcs, and forms
-       without it cannot keep the match at the calibrated code.
+       current and costs 0.14 dB of noise figure at ss_hot_bcs even at
+       600 um, and forms without it cannot keep the match at the calibrated
+       code.
      - Open in ``signoff/pending``, with three recorded attempts in the
        design notes.
 
@@ -466,7 +467,7 @@ crossings. R21 and R23's drawing of the other blocks are later work.
        the resistors.
      - medium
      - The sleep switches sit outside the signal path, and the low-gain
-       bypass switch was not built because of its 0.35 dB. The drawing of
+       bypass switch was not built because of its 0.14 dB or more. The drawing of
        the buffer and the bias is later work.
      - Run now: the nf row at ss_hot_bcs in ``cal``.
    * - R24
