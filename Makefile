@@ -21,10 +21,10 @@ model:
 	mkdir -p build/model
 	openvaf src/model/alrim_lna.va -o build/model/alrim_lna.osdi
 
-# the transistors' two-tone run beside the model's, at the corner of highest gain
+# the transistors' two tones beside the model's, at ff_cold and ss_cold
 twotone: all
-	signoff sim benches/hand.toml twotone --corner ff_cold --samples 0 --out build/twotone
-	signoff sim signoff/alrim.toml model --corner ff_cold --out build/model_ff_cold
+	signoff sim benches/hand.toml twotone --corner ff_cold,ss_cold -j 2 --samples 0 --out build/twotone
+	signoff sim signoff/alrim.toml model --corner ff_cold,ss_cold -j 2 --out build/twotone_model
 
 layout:
 	rm -f build/layout/alrim_core.gds

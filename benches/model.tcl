@@ -59,7 +59,7 @@ set compression_k3 [model::cubic $small_amplitude $small_gain $large_amplitude $
 
 # k3 from two tones on the transistors at the best code, -40 and -35 dBm available at 401 and 402 MHz.
 # The first 0.2 us is left out while the bias settles on the rectified tones, and the 50 ps step reads
-# the products within 0.1 dB of a 20 ps step in half the time.
+# the intercept within 0.2 dB of a 20 ps step in less than half the time.
 set levels {-40 -35}
 set tone_settle 0.2e-6
 simulate tones [model::tones_deck $header $root $best $levels $tone_settle 50p]

@@ -3,7 +3,7 @@
 
 set root [pwd]
 source [file join $root scripts model.tcl]
-namespace import bench::slurp bench::show
+namespace import bench::show
 set dir [bench::folder twotone]
 
 proc simulate {name deck} {
@@ -19,19 +19,29 @@ set sweep [simulate sweep [model::sweep_deck $header $root $frequency]]
 lassign [model::sweep_results $sweep] phasors gains s11s
 set best [measure::best $gains]
 
-# tones of -31 dBm available at 401 and 402 MHz, read over 1 us once the coupling capacitors have settled
-set settle 0.4e-6
-set tone [expr {sqrt(8 * 50 * 1e-3 * 10 ** (-31 / 10.0))}]
-set deck $header[bench::receive_path $root $best]
-append deck "vfirst emf middle dc 0 sin(0 $tone 401e6)\nvsecond middle 0 dc 0 sin(0 $tone 402e6)\n"
-append deck ".control\nset num_threads=1\nsave v(rf_out)\ntran 20p [expr {$settle + 1e-6}] $settle 20p\nwrdata twotone.txt v(rf_out)\n.endc\n.end\n"
-simulate twotone $deck
-lassign [measure::window [slurp [file join $dir twotone.txt]] $settle 1] times values
-set tones [model::phasors $times $values {400e6 401e6 402e6 403e6}]
+# tones of -41, -38 and -35 dBm available at 401 and 402 MHz, read over 1 us at a 20 ps step.
+# The bias settles on the rectified tones for hundreds of ns, so 0.6 us is left out first.
+set levels {-41 -38 -35}
+set settle 0.6e-6
+simulate tones [model::tones_deck $header $root $best $levels $settle 20p]
+set cubics {}
+set products {}
+set intercepts {}
+foreach level $levels result [model::tones_results $dir [llength $levels] $settle] {
+    lassign $result gate_tones output_tones
+    lappend cubics [model::worse_cubic [model::intermodulation_cubics $gate_tones $output_tones]]
+    lappend products [model::product_db $output_tones]
+    lappend intercepts [model::iip3 $level $output_tones]
+}
 
-show iip3_dbm [model::iip3 [model::available_dbm $tone 50] $tones]
+foreach level $levels intercept $intercepts {
+    show iip3_[expr {-$level}]_dbm $intercept
+}
+show im3_slope [measure::slope $levels $products]
 show best_code $best
 show gain_db [lindex $gains $best]
-foreach frequency {400 401 402 403} phasor $tones {
-    show output${frequency}_dbv [model::db $phasor]
+show k3_per_v2 [model::cubic_mean $cubics]
+foreach level $levels product $products cubic $cubics {
+    show product_[expr {-$level}]_dbv $product
+    show k3_[expr {-$level}]_per_v2 $cubic
 }

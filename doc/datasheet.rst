@@ -227,7 +227,13 @@ from the sequence above gives the chosen code, first and last, and every
 output is checked at every clock edge, with done due within 4 us of the
 release. The cases are a flat symmetric peak, a sharp peak, a peak at code 0
 and at code 15, a monotonic rise and fall, steps smaller than the threshold,
-a reset during the sweep and a reset after done. The reset test starts with
+a reset during the sweep and a reset after done. Six more cases cover the
+modes: power-up with sleep high, a reset while asleep, sleep raised during the
+sweep, a wake after done, sleep raised again during the wake's bias wait, and
+gain_lo held high through reset and calibration and moved after done. The
+analog model decides neither better nor worse while the amplifier is asleep,
+so a calibration of a sleeping amplifier would end on code 7 (first 0, last
+15) and fail the check. The reset test starts with
 every signal unknown, applies reset while the clock is still unknown, runs a
 calibration, a second reset and a second calibration, and counts every output
 bit that is unknown at any clock edge.
@@ -256,7 +262,9 @@ repairs both Liberty corners (slow at 1.08 V and 125 C, fast at 1.32 V and
 constraints are a 50 ns clock with a 5 percent early and late derate,
 comparator decisions arriving 5 to 20 ns after the rising edge and captured at
 the falling edge, 10 ns of every cycle kept at each output for the kit buffer
-into the analog with a 10 fF load, and rst_n not timed against the clock. Each
+into the analog with a 10 fF load, and rst_n not timed against the clock.
+sleep and gain_lo pass two flip-flops each and are timed on a virtual clock
+of their own, asynchronous to clk. Each
 corner is then timed alone on the routed block with the flow's extraction.
 
 .. list-table::

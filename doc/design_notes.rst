@@ -477,33 +477,95 @@ no longer count as start-up.
 Model against the transistors' two tones
 ----------------------------------------
 
-The model's cubic term comes from gain compression of the transistors
-between the gate and rf_out at the code of highest gain, with tones of -45
-and -25 dBm available at 403.5 MHz (gate amplitudes of about 6.5 and 65 mV,
-0.31 dB of compression at tt). Its IIP3 is then taken from a two-tone
-transient of the model at 401 and 402 MHz. A cubic read from compression
-carries the even-order products folded back by the feedback, so ``make
-twotone`` checks it against a two-tone transient of the transistors with the
-extracted core at ff_cold, the corner of highest gain, at code 8 (the code of
-highest gain there), tones of -31 dBm at 401 and 402 MHz and the products read
-at 400 and 403 MHz over 1 us after 0.4 us of settling.
+The model's cubic term is read from two-tone transients of the transistors,
+with the extracted core, at the code of highest gain of each corner. The
+model bench runs tones of -40 and -35 dBm available at 401 and 402 MHz in
+turn at a 50 ps step, leaves out the first 0.2 us while the bias settles on
+the rectified tones, and fits the phasors at 400 to 403 MHz at the gate and
+at rf_out over the next 1 us. Each product against its own tone gives
+k3 = 4/3 (product / tone) / (a1 a2), where a1 and a2 are the tones at the
+gate. At each level the side with the larger product is kept, as its
+magnitude with the sign of its real part, and the two levels are combined as
+the geometric mean of their magnitudes, which is the mean of their intercepts
+in dB. The bench fails unless the larger product rises by 2.5 to 3.5 dB per
+dB of tone between the two levels (``im3_slope``), so k3 is only taken where
+the products are third order. The model's IIP3 (``iip3_dbm``) still comes
+from its own two-tone transient at -31 dBm a tone.
+
+The cubic term used to come from the gain at a single tone of -45 and of
+-25 dBm at 403.5 MHz. That difference is not a third-order figure. At
+ff_cold the two gains differ by 0.03 dB, which gives -0.95 per V2
+(``compression_k3_per_v2``, still printed) where the products give
+3.11 per V2, and it put the model's IIP3 at -0.35 dBm. At ss_cold it gives
+-9.39 per V2 where the products give -5.75 per V2.
+
+``make twotone`` runs the transistors' two-tone bench
+(``benches/twotone.tcl``) and the model bench at ff_cold and ss_cold:
+
+.. code-block:: sh
+
+   signoff sim benches/hand.toml twotone --corner ff_cold,ss_cold -j 2 --samples 0 --out build/twotone
+   signoff sim signoff/alrim.toml model --corner ff_cold,ss_cold -j 2 --out build/twotone_model
+
+The two-tone bench reads three levels at a 20 ps step after 0.6 us of
+settling. Every IIP3 below is referred to the available power of one tone.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run at ff_cold, code 8
-     - Gain (dB)
+   * - Corner, code
+     - Source
+     - Tones (dBm)
+     - IM3 slope
      - IIP3 (dBm)
-   * - transistors, extracted core (``make twotone``, ``signoff sim benches/hand.toml twotone``)
-     - 24.07
-     - -11.16
-   * - model (``signoff sim signoff/alrim.toml model --corner ff_cold``)
-     - 24.06
-     - -11.10
+   * - ff_cold, 12
+     - transistors, extracted core (two-tone bench)
+     - -41, -38, -35
+     - 2.89
+     - -6.02, -5.83, -5.69
+   * - ff_cold, 12
+     - transistors, extracted core (model bench)
+     - -40, -35
+     - 2.91
+     - -5.77, -5.54
+   * - ff_cold, 12
+     - model, k3 = 3.11 per V2
+     - -31
+     -
+     - -5.47
+   * - ss_cold, 6
+     - transistors, extracted core (two-tone bench)
+     - -41, -38, -35
+     - 3.21
+     - -7.30, -7.45, -7.95
+   * - ss_cold, 6
+     - transistors, extracted core (model bench)
+     - -40, -35
+     - 3.26
+     - -7.22, -7.90
+   * - ss_cold, 6
+     - model, k3 = -5.75 per V2
+     - -31
+     -
+     - -7.64
 
-Both runs were made at commit f6d9714. The products at 400 and 403 MHz were
-39.7 and 39.9 dB below the tones. The model's IIP3 at tt from the same bench
-is -10.52 dBm at 23.5 dB of gain.
+The model lies within 0.6 dB of every transistor reading at both corners.
+At tt, ss_hot and ss_hot_bcs the model bench
+(``signoff sim signoff/alrim.toml model --corner tt`` and so on) gives a
+model IIP3 of -5.03, -6.65 and -6.59 dBm, with IM3 slopes of 3.10, 3.24 and
+3.13 on the transistors. A run of the two-tone bench with tones of -45, -40
+and -35 dBm gave -7.61 dBm at -45 dBm at ff_cold and -6.31 dBm at ss_cold,
+1 dB or more off the other two levels, so the levels start at -41 dBm.
+
+ngspice's floor was checked on both sides at ss_cold. The model's two-tone
+with k3 set to 0 reads products at -187 dBV, against -60 dBV with
+k3 = -9.39 per V2. On the transistors, a deck from ``model::tones_deck`` run
+in ngspice with the model bench's ss_cold header reads products at -177 dBV
+with tones of -70 dBm, where a cubic of the same intercept would give
+-182 dBV, and at -92 dBV with tones of -40 dBm, so the products that set k3
+lie more than 80 dB above the floor. In decks of the same form a 50 ps step moved
+the intercept by less than 0.2 dB against 20 ps, and the intercept moved
+by 0.1 dB or less between 0.2 and 0.4 us of settling.
 
 A buffer fault that moves the model
 -----------------------------------
