@@ -770,9 +770,11 @@ from block simulations of the transistors, with the extracted core:
   the gain from the gate to out at the code of highest gain then gives gout
   and cout;
 * the transfer from out to rf_out gives abuf and rbuf;
-* a transient at the code of highest gain with tones of -45 and -25 dBm
-  available at 403.5 MHz gives k3 from the compression between the gate and
-  rf_out, so the cubic term covers core and buffer together.
+* a two-tone transient at the code of highest gain, with tones of -40 and
+  -35 dBm available at 401 and 402 MHz, gives k3 from the third-order
+  products at rf_out against the tones at the gate, so the cubic term covers
+  core and buffer together. The bench fails unless the products rise by 2.5
+  to 3.5 dB per dB of tone between the two levels (``im3_slope``).
 
 The model then runs an AC sweep of the 16 codes and a two-tone transient at
 401 and 402 MHz (-31 dBm available per tone) at the code of highest gain. The
@@ -827,12 +829,13 @@ and rstep comes out at zero in this fit. At that run the model's gain lies
 within 0.36 dB of the transistors' at every code (0.15 dB at code 8, the code
 of highest gain) and its S11 within 1.0 dB.
 
-``make twotone`` runs a two-tone transient of the transistors, with the
-extracted core, at ff_cold and its code of highest gain, outside CI. It was
-not rerun with this design. At commit f6d9714, for the earlier design, it
-gave an IIP3 of -11.16 dBm against the model's -11.10 dBm at the same corner
-and code (design notes, "Model against the transistors'
-two tones").
+``make twotone`` runs the transistors' two-tone bench, with the extracted
+core, beside the model bench at ff_cold and ss_cold, outside CI. The model's
+IIP3 lies within 0.6 dB of the transistors' at both corners (-5.47 against
+-6.02 to -5.69 dBm at ff_cold, code 12, and -7.64 against -7.30 to -7.95 dBm
+at ss_cold, code 6, at commit b807a19). The iip3 row is the model's figure,
+and the transistors' figures are those of the two-tone bench (design notes,
+"Model against the transistors' two tones").
 
 Technique against simulation
 ----------------------------

@@ -571,12 +571,18 @@ A buffer fault that moves the model
 -----------------------------------
 
 The fault that moves a figure of the model is planted in alrim_buffer, which
-stays a schematic. The follower's sink loses a digit of its width (1.4 um for
-14 um). At tt the model bench then reads 8.25 dB of compression instead of
-0.31 dB, an IIP3 of -25.5 dBm instead of -10.5 dBm, and a gain at code 8 of
-18.9 dB instead of 23.5 dB, while the model still follows the transistors
-within 0.03 dB. It is aimed at the iip3 row, whose bench takes under a minute
-a corner.
+stays a schematic. Its first form lost a digit of the follower's sink width,
+and its second drew the sink 20 um long instead of 2 um. With the cubic term
+taken from two tones, the second form made the model bench stop at tt: the
+buffer then clips at -40 and -35 dBm a tone, the products rise 1.99 dB a dB,
+and the bench refuses a cubic term from them, so the row failed without a
+figure. Sinks 4 and 6 um long gave slopes of 3.61 and 3.66 at ss_cold, also
+refused. The fault now gives the sink the five fingers of the replica's sink
+instead of twenty, about 50 uA, which keeps the products third order (slopes
+of 2.92 to 3.17) and moves the model's IIP3 to -28.35, -24.81 and -24.10 dBm
+at ss_cold, tt and ff_cold against the -15 dBm row (``signoff sim
+signoff/alrim.toml model`` on a patched copy at commit b807a19). The bench
+takes about three minutes a corner.
 
 Noise temperature of the antenna
 --------------------------------

@@ -116,8 +116,8 @@ OpenROAD flow into `build/flow`:
     make logic-bench
     make flow
 
-Compile the Verilog-A model, or run the transistors' two-tone transient at
-ff_cold beside the model's (by hand, outside CI):
+Compile the Verilog-A model, or run the transistors' two-tone transients at
+ff_cold and ss_cold beside the model's (by hand, outside CI):
 
     make model
     make twotone
