@@ -487,7 +487,10 @@ crossings. R21 and R23's drawing of the other blocks are later work.
      - The model's IIP3 was 5 dB optimistic at ff_cold and 4 dB pessimistic
        at ss_cold, because its cubic term came from two single-tone gains.
      - medium
-     - See the design notes' section on the model against the
-       transistors' two tones.
+     - The model bench reads k3 from a two-tone of the transistors at -40
+       and -35 dBm a tone and fails unless the products rise 2.5 to 3.5 dB a
+       dB. The model's IIP3 then lies within 0.6 dB of the transistors' at
+       ff_cold (-5.47 against -6.02 to -5.69 dBm) and ss_cold (-7.64 against
+       -7.30 to -7.95 dBm).
      - Run by hand: ``make twotone`` at ff_cold and ss_cold beside the
        model, recorded in the design notes.
