@@ -43,7 +43,7 @@ the current that the PMOS carries. The inverter's load is the buffer's
 gate-bias resistor of about 650 ohm behind an 8 pF coupling capacitor. The
 buffer is an NMOS source follower of 60/0.13 um on a sink of 20 fingers of
 the bias diode, 200 uA. Its least drain current while the tone is on is
-101 to 127 uA in ``system`` (``signoff run`` at commit 46a28ff), so it
+98 to 125 uA in ``system`` (``.ci/run`` at commit 66d6775), so it
 never cuts off.
 
 Bias
@@ -65,10 +65,18 @@ that the sink settles within the bias wait. Every mirror leg is made of
 fingers of the diode's own width. The reference current ramps with the
 supply at power-up, as the microcontroller's does.
 
+Every mirror leg also has a series switch that opens it while asleep, and
+vbp and vbn are then held at vdd and vss. The servo's NMOS pair cannot start
+from the state that a long sleep leaves, with the core's output and the
+replica's drain near vss, so while fast is high and cal_en low (a wake or a
+reset) a transmission gate ties vbp to rep and makes the replica a diode on
+its 50 uA sink. The tie stays open during calibration's bias wait, where the
+servo starts by itself.
+
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``signoff run`` at commit 46a28ff, extracted)
+   * - Figure (``.ci/run`` at commit 66d6775, extracted core)
      - Limit
      - tt
      - ss_hot
@@ -77,35 +85,35 @@ supply at power-up, as the microcontroller's does.
      - ss_hot_bcs
    * - Receive current after power-up at code 8, ``current`` (mA)
      - 0.503 to 0.555 (own)
-     - 0.529
-     - 0.520
-     - 0.524
-     - 0.538
-     - 0.520
+     - 0.526
+     - 0.516
+     - 0.517
+     - 0.535
+     - 0.516
    * - Replica's drain less the inverter's output, ``current`` (mV)
      - no limit
-     - 1.00
-     - 0.39
+     - 1.01
+     - 0.37
      - -0.55
      - 1.01
-     - 0.39
+     - 0.37
    * - Servo's phase margin, ``stab`` (deg)
      - at least 45 (own)
+     - 137
+     - 132
+     - 136
+     - 142
      - 134
-     - 129
-     - 131
-     - 138
-     - 131
    * - Bias settled after 90 percent supply, ``system`` (ns)
      - at most 1000
      - 590
      - 590
-     - 530
+     - 430
      - 590
-     - 330
+     - 350
 
 On 30 fixed-seed mismatch samples at tt, in the same run, the receive current has a mean of
-0.528 mA and a sigma of 0.0105 mA, so its mean plus three sigma is 0.560 mA
+0.527 mA and a sigma of 0.0101 mA, so its mean plus three sigma is 0.557 mA
 (at most 0.6 mA, a row of the project's own).
 
 Input as bonded
@@ -120,7 +128,7 @@ wire loads. The bank is centred for them, and for a pad of 0 to 150 fF.
 .. list-table::
    :header-rows: 1
 
-   * - Code of highest small-signal gain (``bank``, extracted, ``signoff run`` at commit 46a28ff)
+   * - Code of highest small-signal gain (``bank``, extracted, ``.ci/run`` at commit 66d6775)
      - Limit (the project's own)
      - tt
      - ss_hot
@@ -131,7 +139,7 @@ wire loads. The bank is centred for them, and for a pad of 0 to 150 fF.
      - 2 to 13
      - 8
      - 8
-     - 5
+     - 6
      - 12
      - 12
    * - with no pad
@@ -168,8 +176,8 @@ switched by an sg13_lv NMOS (15 um a unit) on the rf_in side, beside a fixed
 has a high-value pull-down (80 ns with its units) through an NMOS switch that
 is off while the bit is on, so that an on bit adds no pull-down noise at
 rf_in. At the reset code 8 the worst S11 over the band lies between -19.6
-and -11.1 dB across the corners (``cal`` in ``signoff run`` at commit
-46a28ff).
+and -11.2 dB across the corners (``cal`` in the ``.ci/run`` at commit
+66d6775).
 
 The 109 nH coil stays off chip as a lumped model with a Q of 30 (9.2 ohm in
 series). An on-chip spiral of that value would be far larger than the rest of
@@ -246,13 +254,13 @@ bit that is unknown at any clock edge.
      - Result
    * - Failed checks of the self-checking testbench (``logic.failures``)
      - 0
-     - 0 of 11074
+     - 0 of 25072
    * - Outputs unknown after reset (``logic.unknown_outputs``)
      - 0
-     - 0 over 311 sampled edges
+     - 0 over 351 sampled edges
 
-The results are from ``signoff sim signoff/alrim.toml logic --corner tt`` at
-commit f6d9714. done rose 3201 to 3224 ns after the release in every case.
+The results are from the ``logic`` bench of ``signoff run
+signoff/alrim.toml`` in the ``.ci/run`` at commit 66d6775.
 
 alrim_cal also goes through the stock OpenROAD flow on the ihp-sg13g2
 platform with sg13g2_stdcell (``scripts/flow.tcl``, ``make flow``, and the
@@ -275,19 +283,18 @@ corner is then timed alone on the routed block with the flow's extraction.
      - Result
    * - Worst setup slack, slow and fast corners (ns)
      - at least 0
-     - 3.745 (slow, better to last[2])
+     - 3.816 (slow, better to last[3])
    * - Worst hold slack, slow and fast corners (ns)
      - at least 0
-     - 0.181 (fast, done)
+     - 0.121 (fast, gain_lo's synchronizer)
    * - Router DRC and antenna violations
      - 0
      - 0
    * - Cells after routing, without fill
      - no limit
-     - 157 (24 flip-flops), 2426 um2
+     - 181 (30 flip-flops), 2914 um2
 
-The results are from ``signoff sim signoff/alrim.toml flow --corner tt`` at
-commit f6d9714. The detailed router skips the LEF58_ENCLOSURE rules of the
+The results are from the ``flow`` bench of the same run. The detailed router skips the LEF58_ENCLOSURE rules of the
 contacts and vias (warning DRT-0349), so its count does not cover via
 enclosure, and no KLayout DRC was run on the block.
 
@@ -322,7 +329,65 @@ calibration takes effect one clock cycle after done, because a calibration
 of a sleeping amplifier would judge a dead detector. A new rst_n pulse always
 recalibrates, asleep or not.
 
-SLEEP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``.ci/run`` at commit 66d6775, extracted core)
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+   * - Current from vdd asleep, ``sleep`` (nA)
+     - at most 1000 (own)
+     - 13.8
+     - 18.8
+     - 0.5
+     - 25.8
+     - 18.8
+   * - Reference current into its diode asleep, ``sleep`` (uA)
+     - no limit
+     - 10.06
+     - 10.04
+     - 10.05
+     - 10.08
+     - 10.04
+   * - Code of highest gain used by ``wake``
+     - no limit
+     - 8
+     - 8
+     - 6
+     - 12
+     - 12
+   * - Tone gain 1 us after sleep falls, ``wake`` (dB)
+     - no limit
+     - 22.73
+     - 22.39
+     - 23.36
+     - 22.74
+     - 21.68
+   * - The same less its settled value, ``wake`` (dB)
+     - at most 0.5 (own)
+     - 0.019
+     - 0.046
+     - 0.236
+     - 0.045
+     - 0.055
+
+The current asleep is taken from the operating point with sleep asserted,
+which is the state that a long sleep leaves, with the reference fed from a
+supply of its own. At ff, 85 C and 1.32 V it is 0.84 uA (at most 1 uA, own),
+and a hand run of that operating point with each block on a supply of its
+own, before the servo's start switch was added, put 0.73 uA in the core, bias
+and buffer and 0.11 uA in the calibration blocks. The wake bench
+starts from the same operating point at the code of highest small-signal
+gain, releases sleep, drives fast for 8 clock cycles as alrim_cal does, and
+compares the -30 dBm tone's gain over the 60 periods that end 1 us later with
+its gain at 3.2 us. On the whole circuit from power-up with sleep high
+(``system_sleep``, tt), calibration chooses code 9, as it does without sleep,
+done rises 3.31 us after the supply, and the gain 1.1 us after the wake is
+22.67 dB.
 
 Power-up order
 --------------
@@ -331,7 +396,27 @@ The calibration assumes that iref is within 1 percent of 10 uA before rst_n
 rises. A reference that arrives after the bias wait leaves the receive
 current low for microseconds, and the codes are then judged on a moving bias.
 
-LATE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Reference arriving 3 us after the supply (``late_reference``, ``.ci/run`` at commit 66d6775)
+     - tt
+     - ss_cold
+   * - Receive current 0.5 us after the reference (mA)
+     - 0.271
+     - 0.162
+   * - Receive current 2 us after the reference (mA)
+     - 0.509
+     - 0.459
+   * - Settled receive current (mA)
+     - 0.526
+     - 0.517
+   * - Time to within 1 percent of it, at most 6 us (own) (us)
+     - 2.72
+     - 4.22
+
+A reference that comes late therefore needs about 5 us before rst_n is
+released.
 
 Low gain
 --------
@@ -463,10 +548,13 @@ Performance
 
 The rows are taken on the extracted core at the code that calibration chose
 at each corner, with the other cells as schematics with their estimated wire
-loads. Every figure below comes from ``signoff run signoff/alrim.toml`` at
-commit 46a28ff, whose last line was SIGNOFF PASS. The receive current is bounded
-at tt only and is printed at every corner. The calibration's mismatch row on
-8 fixed-seed samples at tt reads a shortfall of 0.000 to 0.055 dB (at most 0.5 dB).
+loads. Every figure below comes from ``signoff run signoff/alrim.toml`` in the
+``.ci/run`` on a clean clone at commit 66d6775, where every row was met. The
+run's only failure was the faults check's refusal of a fault patch whose
+opening lines had been lost, and no circuit has changed since they were
+restored. The receive current is bounded at tt only and is printed at every
+corner. The calibration's mismatch row on 8 fixed-seed samples at tt reads a
+shortfall of 0.000 to 0.052 dB (at most 0.5 dB).
 On a mismatch sample ``cal`` prints only the figures of its own transient.
 The plan's budgets are marked "plan", the specification's rows have their
 limits, and rows of the project's own are marked "own". The schematic was not
@@ -486,51 +574,51 @@ rerun with this design, and no schematic figures are given.
    * - Gain at 403.5 MHz, calibrated code (dB)
      - at least 18 (stretch 24)
      - extracted, ``cal``
-     - 22.72
-     - 22.48
-     - 23.74
+     - 22.71
+     - 22.46
+     - 23.71
      - 22.80
-     - 21.73
+     - 21.71
    * - Gain at the reset code 8, uncalibrated (dB)
      - no limit
      - extracted, ``cal``
      - 22.78
-     - 22.55
-     - 23.64
-     - 22.74
-     - 21.68
+     - 22.53
+     - 23.61
+     - 22.73
+     - 21.65
    * - Worst S11 over 401 to 406 MHz, calibrated (dB)
      - at most -10
      - extracted, ``cal``
-     - -16.0
-     - -15.8
-     - -16.5
+     - -16.1
+     - -15.9
+     - -16.6
      - -21.7
-     - -19.3
+     - -19.4
    * - Worst S11, uncalibrated (dB)
      - no limit
      - extracted, ``cal``
      - -19.6
      - -13.3
-     - -11.1
+     - -11.2
      - -14.5
-     - -13.8
+     - -13.7
    * - Noise figure at 403.5 MHz, calibrated (dB)
      - at most 3.5 (stretch 2.5)
      - extracted, ``cal``
      - 2.48
-     - 2.97
-     - 2.08
+     - 2.98
+     - 2.09
      - 2.23
-     - 3.18
+     - 3.19
    * - Noise figure, uncalibrated (dB)
      - no limit
      - extracted, ``cal``
      - 2.52
-     - 2.82
-     - 1.94
-     - 2.32
-     - 3.32
+     - 2.83
+     - 1.95
+     - 2.33
+     - 3.33
    * - Code chosen (first, last)
      - no limit
      - extracted, ``cal``
@@ -560,7 +648,7 @@ rerun with this design, and no schematic figures are given.
      - extracted, ``cal``
      - 8
      - 8
-     - 5
+     - 6
      - 12
      - 12
    * - Codes that meet -10 dB of S11
@@ -575,18 +663,18 @@ rerun with this design, and no schematic figures are given.
      - at most 0.5
      - extracted, ``cal``
      - 0.052
-     - 0.070
-     - 0.026
+     - 0.068
+     - 0.024
      - 0.006
-     - 0.075
+     - 0.076
    * - Detector slope from the forced sweep (mV/dB)
      - plan: at least 15
      - extracted, ``cal``
      - 22.0
      - 22.2
-     - 20.9
+     - 21.1
      - 20.8
-     - 13.8
+     - 13.7
    * - Tone gain less small-signal gain (dB)
      - plan: within 0.2
      - extracted, ``cal``
@@ -599,26 +687,26 @@ rerun with this design, and no schematic figures are given.
      - plan: within 0.1
      - extracted, ``cal``
      - -1.19
-     - -4.20
-     - -5.75
+     - -4.21
+     - -5.85
      - -0.24
      - -0.33
    * - Worst hold less det at the end of a track (mV)
      - plan: within 0.1
      - extracted, ``cal``
      - -0.013
-     - -0.059
-     - -0.089
+     - -0.058
+     - -0.088
      - -0.007
      - -0.012
    * - Whole circuit from power-up, tone gain (dB)
      - at least 18
      - extracted, ``system``
-     - 22.67
-     - 22.41
-     - 23.65
+     - 22.66
+     - 22.39
+     - 23.62
      - 22.79
-     - 21.67
+     - 21.65
    * - Code of the first and second calibration
      - no limit
      - extracted, ``system``
@@ -640,55 +728,55 @@ rerun with this design, and no schematic figures are given.
      - extracted, ``system``
      - 590
      - 590
-     - 530
+     - 430
      - 590
-     - 330
+     - 350
    * - Receive current from vdd after calibration (mA)
      - at most 0.6 at tt
      - extracted, ``system``
-     - 0.541
-     - 0.529
-     - 0.534
-     - 0.553
-     - 0.531
+     - 0.539
+     - 0.525
+     - 0.528
+     - 0.550
+     - 0.527
    * - Receive current after power-up, code 8 (mA)
      - 0.503 to 0.555 (own)
      - extracted, ``current``
-     - 0.529
-     - 0.520
-     - 0.524
-     - 0.538
-     - 0.520
+     - 0.526
+     - 0.516
+     - 0.517
+     - 0.535
+     - 0.516
    * - Follower's least drain current (uA)
      - no limit
      - extracted, ``system``
+     - 118
+     - 113
+     - 98
+     - 125
      - 120
-     - 115
-     - 101
-     - 127
-     - 122
    * - Inverter PMOS's least drain-source voltage (V)
      - no limit
      - extracted, ``system``
-     - 0.62
-     - 0.49
-     - 0.40
-     - 0.76
-     - 0.50
+     - 0.622
+     - 0.490
+     - 0.405
+     - 0.762
+     - 0.503
    * - IIP3, tones at 401 and 402 MHz, code of highest gain (dBm)
      - at least -15
      - model, ``model``
-     - -4.54
-     - -7.85
-     - -9.80
-     - -0.22
-     - -7.14
+     - -5.03
+     - -6.65
+     - -7.64
+     - -5.47
+     - -6.59
    * - Model's gain less the transistors' at that code (dB)
      - within 1
      - model against extracted, ``model``
      - 0.149
-     - 0.084
-     - 0.001
+     - 0.083
+     - 0.007
      - 0.200
      - 0.176
    * - Code of highest gain, small signal
@@ -696,25 +784,25 @@ rerun with this design, and no schematic figures are given.
      - extracted, ``model``
      - 8
      - 8
-     - 5
+     - 6
      - 12
      - 12
    * - Phase margin, worst of 16 codes (deg)
      - at least 45
      - extracted, ``stab``
-     - 83.2
-     - 84.2
-     - 86.6
-     - 82.3
-     - 81.4
+     - 83.1
+     - 84.0
+     - 85.3
+     - 82.1
+     - 81.1
    * - Phase margin of the bias's replica servo (deg)
      - at least 45 (own)
      - extracted, ``stab``
+     - 137
+     - 132
+     - 136
+     - 142
      - 134
-     - 129
-     - 131
-     - 138
-     - 131
 
 The model's IIP3 is lowest at ss_cold, where the inverter's gm, and so the
 gain ahead of the follower, is highest with the current held. The transistors'
@@ -785,8 +873,7 @@ at every code, and every parameter. The extraction's procedures are in
 ``scripts/model.tcl`` and their tests in ``tests/model.test``.
 
 Parameters at tt from the model bench of ``signoff run signoff/alrim.toml``
-in the ``.ci/run`` at commit 2755c2a (the circuits of 46a28ff, extracted
-core):
+in the ``.ci/run`` at commit 66d6775 (extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -798,15 +885,15 @@ core):
    * - cbase
      - 1338 fF
      - gm
-     - 10.13 mS
+     - 10.11 mS
    * - cstep
-     - 290.8 fF
+     - 290.9 fF
      - k3
-     - -2.48 V\ :sup:`-2`
+     - -2.77 V\ :sup:`-2`
    * - rstep
      - 0 ohm
      - gout
-     - 2.25 mS
+     - 2.24 mS
    * - gin
      - 39.2 uS
      - cout
@@ -818,16 +905,16 @@ core):
    * - ggate
      - 0.94 mS
      - rbuf
-     - 141 ohm
+     - 143 ohm
    * - cgate
-     - 1890 fF
+     - 1889 fF
      -
      -
 
 gin now includes the ESD pair, the pad and the off bits' pull-downs at rf_in,
 and rstep comes out at zero in this fit. At that run the model's gain lies
 within 0.36 dB of the transistors' at every code (0.15 dB at code 8, the code
-of highest gain) and its S11 within 1.0 dB.
+of highest gain) and its S11 within 1.1 dB.
 
 ``make twotone`` runs the transistors' two-tone bench, with the extracted
 core, beside the model bench at ff_cold and ss_cold, outside CI. The model's
@@ -1043,6 +1130,6 @@ own open items with their reasons: det's settling at the strobe within the
 plan's 0.1 mV, the noise figure with the core's wire resistance, the
 schematic's centring, the comparator's random offset against the plan's
 2 mV, the time of one calibration transient against the aim of 5 minutes,
-the antenna deck that signoff cannot take, the unmet stretch rows, and the
-later work on decision noise, the calibration's own rows, the drawing of the
-other blocks, sleep and low gain.
+the antenna deck that signoff cannot take, the unmet stretch rows, the
+low-gain mode, which is not built, and the later work on decision noise, the
+calibration's own rows and the drawing of the other blocks.

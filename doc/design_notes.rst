@@ -1007,3 +1007,16 @@ The low-gain mode needs a change of the plan, for example a larger fixed
 capacitor whose low-gain section is switched like a bank bit, or a code
 offset applied in low gain. alrim_cal already carries gain_lo and lo, and lo
 drives no device.
+
+Run time with sleep and the two-tone model bench
+------------------------------------------------
+
+``.ci/run`` on a clean clone at commit 66d6775, with an empty HOME and only
+PATH and PDK_ROOT set, took 27 min 17 s. The main configuration's rows took
+1162 s and its four faults 452 s, with the core's configuration beside it.
+Its one failure was the faults check's refusal of the replica fault's patch,
+whose opening lines had been lost when the patch was rewritten for the sleep
+switches' new context. The lines were restored, with no change to a circuit.
+The model bench now runs a two-tone of the transistors at every corner and
+takes about three minutes a corner against under one before, and the planted
+model fault reruns it at every corner.

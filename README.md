@@ -40,52 +40,67 @@ stays within 2 percent of its typical value over the corners.
 The core (inverter, replica, feedback resistor and bank) is drawn by a Magic
 script, `layout/alrim_core.tcl`, and every row is taken on its extraction.
 
+Asserting sleep after calibration opens every bias leg and keeps the
+calibrated code, and a wake repeats only the bias wait.
+
 ## Results
 
 Figures at the five corners, on the extracted core with the other cells as
-schematics, from `signoff run signoff/alrim.toml` at commit 46a28ff, whose last
-line was `SIGNOFF PASS`. Rows marked "own" are the project's own, beyond the
-specification. IIP3 comes from the Verilog-A model, whose parameters the
-model bench takes from the extracted core at each corner. The schematic was
-not rerun with this design, and no schematic figures are given. The datasheet
-(`doc/datasheet.rst`) has the full table, the calibration's internal figures,
-the bias, the bank's centring with the pad, and the logic's benches and flow.
+schematics, from `signoff run signoff/alrim.toml` in the `.ci/run` on a clean
+clone at commit 66d6775. Every row was met there; the run's one failure was
+the faults check's refusal of a fault patch whose opening lines had been lost,
+and those lines were restored with no change to any circuit. Rows marked
+"own" are the project's own, beyond the specification. IIP3 comes from the
+Verilog-A model, whose parameters the model bench takes from the extracted
+core at each corner. The schematic was not rerun with this design, and no
+schematic figures are given. The datasheet (`doc/datasheet.rst`) has the full
+table, the calibration's internal figures, the bias, the bank's centring with
+the pad, sleep, and the logic's benches and flow.
 
 | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| Gain at 403.5 MHz, calibrated code (dB) | at least 18 (stretch 24) | extracted, `cal` | 22.72 | 22.48 | 23.74 | 22.80 | 21.73 |
-| Gain at the reset code 8, uncalibrated (dB) | no limit | extracted, `cal` | 22.78 | 22.55 | 23.64 | 22.74 | 21.68 |
-| Worst S11 over 401 to 406 MHz, calibrated (dB) | at most -10 | extracted, `cal` | -16.0 | -15.8 | -16.5 | -21.7 | -19.3 |
-| Worst S11, uncalibrated (dB) | no limit | extracted, `cal` | -19.6 | -13.3 | -11.1 | -14.5 | -13.8 |
-| Noise figure at 403.5 MHz, calibrated (dB) | at most 3.5 (stretch 2.5) | extracted, `cal` | 2.48 | 2.97 | 2.08 | 2.23 | 3.18 |
-| Noise figure, uncalibrated (dB) | no limit | extracted, `cal` | 2.52 | 2.82 | 1.94 | 2.32 | 3.32 |
+| Gain at 403.5 MHz, calibrated code (dB) | at least 18 (stretch 24) | extracted, `cal` | 22.72 | 22.46 | 23.71 | 22.80 | 21.71 |
+| Gain at the reset code 8, uncalibrated (dB) | no limit | extracted, `cal` | 22.78 | 22.53 | 23.61 | 22.73 | 21.65 |
+| Worst S11 over 401 to 406 MHz, calibrated (dB) | at most -10 | extracted, `cal` | -16.1 | -15.9 | -16.6 | -21.7 | -19.4 |
+| Worst S11, uncalibrated (dB) | no limit | extracted, `cal` | -19.6 | -13.3 | -11.2 | -14.5 | -13.7 |
+| Noise figure at 403.5 MHz, calibrated (dB) | at most 3.5 (stretch 2.5) | extracted, `cal` | 2.48 | 2.98 | 2.09 | 2.23 | 3.19 |
+| Noise figure, uncalibrated (dB) | no limit | extracted, `cal` | 2.52 | 2.83 | 1.95 | 2.33 | 3.33 |
 | Code chosen (first, last) | no limit | extracted, `cal` | 9 (7, 11) | 7 (5, 9) | 6 (5, 7) | 10 (8, 13) | 11 (8, 15) |
-| Shortfall against the best swept code (dB) | at most 0.5 | extracted, `cal` | 0.052 | 0.070 | 0.026 | 0.006 | 0.075 |
-| Whole circuit from power-up, tone gain (dB) | at least 18 | extracted, `system` | 22.67 | 22.41 | 23.65 | 22.79 | 21.67 |
+| Shortfall against the best swept code (dB) | at most 0.5 | extracted, `cal` | 0.052 | 0.068 | 0.024 | 0.006 | 0.076 |
+| Whole circuit from power-up, tone gain (dB) | at least 18 | extracted, `system` | 22.66 | 22.39 | 23.62 | 22.79 | 21.65 |
 | Calibration done after 90 percent supply (us) | at most 4 | extracted, `system` | 3.31 | 3.31 | 3.31 | 3.31 | 3.31 |
-| Bias settled within 2 percent (ns) | at most 1000 | extracted, `system` | 590 | 590 | 530 | 590 | 330 |
-| Receive current from vdd after calibration (mA) | at most 0.6 at tt | extracted, `system` | 0.541 | 0.529 | 0.534 | 0.553 | 0.531 |
-| Receive current after power-up, code 8 (mA) | 0.503 to 0.555 (own) | extracted, `current` | 0.529 | 0.520 | 0.524 | 0.538 | 0.520 |
-| IIP3, tones at 401 and 402 MHz, code of highest gain (dBm) | at least -15 | model, `model` | -4.54 | -7.85 | -9.80 | -0.22 | -7.14 |
-| Model's gain less the transistors' at that code (dB) | within 1 | model against extracted, `model` | 0.149 | 0.084 | 0.001 | 0.200 | 0.176 |
-| Phase margin, worst of 16 codes (deg) | at least 45 | extracted, `stab` | 83.2 | 84.2 | 86.6 | 82.3 | 81.4 |
-| Phase margin of the bias's replica servo (deg) | at least 45 (own) | extracted, `stab` | 134 | 129 | 131 | 138 | 131 |
+| Bias settled within 2 percent (ns) | at most 1000 | extracted, `system` | 590 | 590 | 430 | 590 | 350 |
+| Receive current from vdd after calibration (mA) | at most 0.6 at tt | extracted, `system` | 0.539 | 0.525 | 0.528 | 0.550 | 0.527 |
+| Receive current after power-up, code 8 (mA) | 0.503 to 0.555 (own) | extracted, `current` | 0.526 | 0.516 | 0.517 | 0.535 | 0.516 |
+| IIP3, tones at 401 and 402 MHz, code of highest gain (dBm) | at least -15 | model, `model` | -5.03 | -6.65 | -7.64 | -5.47 | -6.59 |
+| Model's gain less the transistors' at that code (dB) | within 1 | model against extracted, `model` | 0.149 | 0.083 | 0.007 | 0.200 | 0.176 |
+| Phase margin, worst of 16 codes (deg) | at least 45 | extracted, `stab` | 83.1 | 84.0 | 85.3 | 82.1 | 81.1 |
+| Phase margin of the bias's replica servo (deg) | at least 45 (own) | extracted, `stab` | 137 | 132 | 136 | 142 | 134 |
+| Current from vdd asleep, reference apart (nA) | at most 1000 (own) | extracted, `sleep` | 13.8 | 18.8 | 0.5 | 25.8 | 18.8 |
+| Tone gain 1 us after a wake against its settled value (dB) | at most 0.5 (own) | extracted, `wake` | 0.019 | 0.046 | 0.236 | 0.045 | 0.055 |
 
 On 30 fixed-seed mismatch samples at tt the receive current's mean plus three
-sigma is 0.560 mA (at most 0.6 mA, own), and on 8 samples the calibration's
-shortfall is 0.000 to 0.055 dB (at most 0.5 dB).
+sigma is 0.557 mA (at most 0.6 mA, own), and on 8 samples the calibration's
+shortfall is 0.000 to 0.052 dB (at most 0.5 dB). Asleep at ff, 85 C and
+1.32 V, the current from vdd is 0.84 uA (at most 1 uA, own), and the
+reference's 10 uA flows into its own diode. With a reference that arrives
+3 us after the supply, the receive current settles within 1 percent in
+2.72 us at tt and 4.22 us at ss_cold (at most 6 us, own). From power-up with
+sleep high, the whole circuit calibrates to code 9 at tt, as without sleep,
+sleeps at done and reads 22.67 dB 1.1 us after the wake (`system_sleep`).
+The low-gain mode is not built (see `signoff/pending`).
 
 The logic's rows, from the same run, see no analog corner:
 
 | Figure | Specification | Result |
 |---|---|---|
-| Failed checks of the self-checking testbench | 0 | 0 |
+| Failed checks of the self-checking testbench | 0 | 0 of 25072 |
 | Outputs unknown after reset in Icarus | 0 | 0 |
-| Worst setup slack of the routed alrim_cal, slow and fast corners (ns) | at least 0 | 3.745 |
-| Worst hold slack, slow and fast corners (ns) | at least 0 | 0.181 |
+| Worst setup slack of the routed alrim_cal, slow and fast corners (ns) | at least 0 | 3.816 |
+| Worst hold slack, slow and fast corners (ns) | at least 0 | 0.121 |
 | Router DRC and antenna violations | 0 | 0 |
 
-Every locked row is met at every corner, and the five planted faults are
+Every locked row is met at every corner, and the six planted faults are
 caught. The design's own open items, with their reasons, are printed by every
 `signoff run` and kept in `signoff/pending`.
 
