@@ -312,12 +312,12 @@ recalibrate on waking.
 
 ::
 
-    clk     _|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_
-    sleep   ------\_________________________________________
-    asleep  ----------------\_______________________________
-    fast    ________________/------- 8 cycles ------\_______
-    code    ===================== kept ====================
-    done    -------------------------------------------------
+    clk     _|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_|-|_
+    sleep   ___/--------------------\________________________________
+    asleep  _________/--------------------\__________________________
+    fast    ______________________________/------ 8 cycles ------\___
+    code    ======================== kept ===========================
+    done    ---------------------------------------------------------
 
 sleep passes two flip-flops, so asleep follows it two to three clock cycles
 later. On waking, fast is high for the 8 cycles of the bias wait, as at
@@ -1078,7 +1078,7 @@ Curves
 ------
 
 The curves are drawn by gnuplot from the runs that ``make plots`` makes, on
-the extracted core with the other cells as schematics, at commit adcfa8c.
+the extracted core with the other cells as schematics, at commit 7dfe669.
 Gain, S11 and the noise figure come from ``signoff sim benches/hand.toml
 curves --corner tt,ss_hot_bcs``, which sweeps 380 to 430 MHz at codes 0, 4, 8,
 12 and 15 and at the code of highest gain at 403.5 MHz (8 at tt, 12 at

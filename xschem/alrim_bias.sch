@@ -214,7 +214,7 @@ C {lab_pin.sym} 820 970 0 0 {name=ls25 lab=tie_p}
 C {lab_pin.sym} 780 1000 0 0 {name=ls26 lab=cal_en}
 C {lab_pin.sym} 820 1030 0 0 {name=ls27 lab=vbp}
 C {lab_pin.sym} 820 1000 0 0 {name=ls28 lab=vdd}
-T {transmission gate from rep onto vbp, two in series each side} 840 900 0 0 0.2 0.2 {}
+T {transmission gate from rep onto vbp, two in series each side; 2 um, as it only charges vbp and the core pmos gate} 840 900 0 0 0.2 0.2 {}
 T {minimum inverter for cal_en_b} 1140 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1000 0 0 {name=MCIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 970 0 0 {name=ls29 lab=cal_en_b}
