@@ -34,35 +34,13 @@ if {$gm <= 0} {
     exit 1
 }
 
-# gain compression from gate to rf_out at the best code, tones of -45 and -25 dBm available
-set small_emf [expr {sqrt(8 * 50 * 1e-3 * 10 ** (-45 / 10.0))}]
-set large_emf [expr {sqrt(8 * 50 * 1e-3 * 10 ** (-25 / 10.0))}]
-set period [expr {1 / $frequency}]
-set settle 150e-9
-set deck "$header[bench::receive_path $root $best].param emf=$small_emf\n"
-append deck "vsrc emf 0 dc 0 sin(0 {emf} $frequency)\n.control\nset num_threads=1\nsave v(xcore.gate) v(rf_out)\n"
-foreach {name amplitude} [list small $small_emf large $large_emf] {
-    append deck "alterparam emf=$amplitude\nreset\ntran 20p [expr {$settle + 8 * $period}] $settle 20p\n"
-    append deck "wrdata ${name}_gate.txt v(xcore.gate)\nwrdata ${name}_output.txt v(rf_out)\ndestroy all\n"
-}
-append deck ".endc\n.end\n"
-simulate large $deck
-foreach name {small large} {
-    foreach node {gate output} {
-        lassign [measure::window [slurp [file join $dir ${name}_$node.txt]] $settle 1] times values
-        set ${name}_$node [lindex [model::phasors $times $values [list $frequency]] 0]
-    }
-    set ${name}_amplitude [model::magnitude [set ${name}_gate]]
-    set ${name}_gain [expr {[model::magnitude [set ${name}_output]] / [set ${name}_amplitude]}]
-}
-set compression_k3 [model::cubic $small_amplitude $small_gain $large_amplitude $large_gain]
-
-# k3 from two tones on the transistors at the best code, -40 and -35 dBm available at 401 and 402 MHz.
-# The first 0.2 us is left out while the bias settles on the rectified tones, and the 50 ps step reads
-# the intercept within 0.2 dB of a 20 ps step in less than half the time.
+# k3 from two tones on the transistors at the best code, -40 and -35 dBm available at 401 and 402 MHz,
+# the two levels side by side, a process of one thread each. The first 0.2 us is left out while the
+# bias settles on the rectified tones, and the 50 ps step reads the intercept within 0.2 dB of a 20 ps
+# step in less than half the time.
 set levels {-40 -35}
 set tone_settle 0.2e-6
-simulate tones [model::tones_deck $header $root $best $levels $tone_settle 50p]
+bench::simulate_together model $dir [model::tones_runs $header $root $best $levels $tone_settle 50p]
 set cubics {}
 set products {}
 set intercepts {}
@@ -149,9 +127,6 @@ show best_code $best
 show gain_db $gain
 show model_gain_db $model_gain
 show idd_ma [expr {1e3 * [measure::figure $sweep idd]}]
-show gate_small_mv [expr {1e3 * $small_amplitude}]
-show gate_large_mv [expr {1e3 * $large_amplitude}]
-show compression_db [expr {20 * log10($large_gain / $small_gain)}]
 for {set code 0} {$code < 16} {incr code} {
     show gain${code}_db [lindex $gains $code]
     show model_gain${code}_db [measure::figure $small_signal gain$code]
@@ -167,7 +142,6 @@ show ggate_ms [expr {1e3 * [dict get $parameters ggate]}]
 show cgate_ff [expr {1e15 * [dict get $parameters cgate]}]
 show gm_ms [expr {1e3 * $gm}]
 show k3_per_v2 $k3
-show compression_k3_per_v2 $compression_k3
 show gout_ms [expr {1e3 * [dict get $parameters gout]}]
 show cout_ff [expr {1e15 * [dict get $parameters cout]}]
 show abuf $abuf

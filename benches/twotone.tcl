@@ -23,7 +23,8 @@ set best [measure::best $gains]
 # The bias settles on the rectified tones for hundreds of ns, so 0.6 us is left out first.
 set levels {-41 -38 -35}
 set settle 0.6e-6
-simulate tones [model::tones_deck $header $root $best $levels $settle 20p]
+# the levels run side by side, a process of one thread each
+bench::simulate_together twotone $dir [model::tones_runs $header $root $best $levels $settle 20p]
 set cubics {}
 set products {}
 set intercepts {}

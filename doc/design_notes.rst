@@ -494,10 +494,11 @@ from its own two-tone transient at -31 dBm a tone.
 
 The cubic term used to come from the gain at a single tone of -45 and of
 -25 dBm at 403.5 MHz. That difference is not a third-order figure. At
-ff_cold the two gains differ by 0.03 dB, which gives -0.95 per V2
-(``compression_k3_per_v2``, still printed) where the products give
-3.11 per V2, and it put the model's IIP3 at -0.35 dBm. At ss_cold it gives
--9.39 per V2 where the products give -5.75 per V2.
+ff_cold the two gains differ by 0.03 dB, which gives -0.95 per V2 where the
+products give 3.11 per V2, and it put the model's IIP3 at -0.35 dBm. At
+ss_cold it gives -9.39 per V2 where the products give -5.75 per V2. The
+single-tone runs were printed beside the two-tone figure for a while and are
+no longer run (see the run time with sleep below).
 
 ``make twotone`` runs the transistors' two-tone bench
 (``benches/twotone.tcl``) and the model bench at ff_cold and ss_cold:
@@ -1020,3 +1021,24 @@ switches' new context. The lines were restored, with no change to a circuit.
 The model bench now runs a two-tone of the transistors at every corner and
 takes about three minutes a corner against under one before, and the planted
 model fault reruns it at every corner.
+
+``.ci/run`` on a clean clone at commit 7130e56, which changed no circuit,
+passed with every row met and the six faults caught (140 passed, 0 failed),
+but took 38 min 58 s: the main configuration's rows took 1571 s and its
+faults 736 s. Each calibration transient took 407 to 515 s, against 274 to
+333 s at 66d6775, with every core busy in both runs. Two things made the rest
+of the time:
+
+* The whole-circuit sleep sequence (262 s) started last, at 1307 s, because
+  its rows were the last of the file, and ran alone to the end. Its rows now
+  come first among the project's own, so a run starts it before the short
+  benches.
+* The model fault reruns the model bench at the five corners two at a time,
+  and each took 215 to 285 s: 19 s of small-signal sweep, 51 s of the
+  single-tone runs that only printed the old cubic figure, and the two tone
+  levels in turn (85 and 76 s at tt). The single-tone runs are gone and the
+  two levels now run side by side, one thread each
+  (``bench::simulate_together``). Run alone at tt, the bench takes 111 s and
+  prints the same figures as before to the last digit (k3 -2.76942 per V2,
+  IIP3 -5.03106 dBm); the transistors' two-tone bench runs its three levels
+  the same way.

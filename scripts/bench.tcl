@@ -32,25 +32,49 @@ proc bench::folder {bench} {
     return $env(SIGNOFF_DIR)
 }
 
-# one ngspice run in the run folder, where a model's relative paths and the logic's link resolve;
-# stderr is kept apart, since a message there can land in the middle of a printed number
-proc bench::simulate {bench dir name deck} {
+# ngspice runs in the run folder, where a model's relative paths and the logic's link resolve, each a
+# process of one thread, started together and awaited in turn; runs is a list of names and decks, and
+# the result a list of each run's printed figures. stderr is kept apart, since a message there can
+# land in the middle of a printed number
+proc bench::simulate_together {bench dir runs} {
     global env
-    spit [file join $dir $name.sp] $deck
-
     # the shared includes name the project's root as decks do
     set env(ROOT) $bench::root
     set here [pwd]
     cd $dir
-    set status [catch {exec stdbuf -oL ngspice -b $name.sp > $name.log 2> $name.err} message]
-    cd $here
-    set log [slurp [file join $dir $name.log]]\n[slurp [file join $dir $name.err]]
-    set fatal {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*Unable to open.*|.*[Mm]ismatched.*|.*unrecognized parameter.*|.*Model issue.*|.*out of bounds.*|.*Unknown model type.*}
-    if {$status || [regexp -line $fatal $log bad]} {
-        puts stderr "$bench: ngspice failed in $name: [expr {$status ? $message : $bad}]"
-        exit 1
+    set started {}
+    foreach {name deck} $runs {
+        spit $name.sp $deck
+        # opened for writing, since the run's output goes to its own files
+        lappend started $name [open "|stdbuf -oL ngspice -b $name.sp > $name.log 2> $name.err" w]
     }
-    return [measure::figures [slurp [file join $dir $name.log]]]
+    set failures {}
+    foreach {name channel} $started {
+        if {[catch {close $channel} message]} {
+            lappend failures $name $message
+        }
+    }
+    cd $here
+    set fatal {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*Unable to open.*|.*[Mm]ismatched.*|.*unrecognized parameter.*|.*Model issue.*|.*out of bounds.*|.*Unknown model type.*}
+    set results {}
+    foreach {name deck} $runs {
+        set log [slurp [file join $dir $name.log]]\n[slurp [file join $dir $name.err]]
+        if {[dict exists $failures $name]} {
+            puts stderr "$bench: ngspice failed in $name: [dict get $failures $name]"
+            exit 1
+        }
+        if {[regexp -line $fatal $log bad]} {
+            puts stderr "$bench: ngspice failed in $name: $bad"
+            exit 1
+        }
+        lappend results [measure::figures [slurp [file join $dir $name.log]]]
+    }
+    return $results
+}
+
+# one ngspice run in the run folder
+proc bench::simulate {bench dir name deck} {
+    return [lindex [simulate_together $bench $dir [list $name $deck]] 0]
 }
 
 proc bench::show {name value} {

@@ -126,21 +126,6 @@ proc model::bank {frequency codes admittances} {
     return [list $cbase $cstep $rstep]
 }
 
-# cubic coefficient k3 (per volt squared) of v + k3 v^3 from the gain at a small and a large gate amplitude,
-# since the fundamental of a cubic grows as 1 + 3/4 k3 a^2
-proc model::cubic {small_amplitude small_gain large_amplitude large_gain} {
-    foreach value [list $small_amplitude $small_gain $large_amplitude $large_gain] {
-        if {[measure::number $value "a compression figure"] <= 0} {
-            error "a compression figure is not positive: $value"
-        }
-    }
-    set spread [expr {$large_amplitude ** 2 - $small_amplitude ** 2}]
-    if {$spread <= 0} {
-        error "the large amplitude is not larger than the small one"
-    }
-    return [expr {4.0 / 3.0 * ($large_gain / $small_gain - 1) / $spread}]
-}
-
 # available power in dBm of a tone of this EMF amplitude behind rs
 proc model::available_dbm {amplitude rs} {
     return [expr {10 * log10($amplitude ** 2 / (8.0 * $rs) / 1e-3)}]
@@ -249,21 +234,23 @@ proc model::sweep_deck {header root frequency} {
     return $deck
 }
 
-# tones of equal level at 401 and 402 MHz on the transistors at one code, one transient a level,
-# each written from the end of its settling over the 1 us that makes the tones and products orthogonal
-proc model::tones_deck {header root code levels settle step} {
-    set deck "$header[bench::receive_path $root $code].param tone=0\n"
-    append deck "vfirst emf middle dc 0 sin(0 {tone} 401e6)\nvsecond middle 0 dc 0 sin(0 {tone} 402e6)\n"
-    append deck ".control\nset num_threads=1\nsave v(xcore.gate) v(rf_out)\n"
+# tones of equal level at 401 and 402 MHz on the transistors at one code, one deck a level, so that the
+# levels run side by side; each is written from the end of its settling over the 1 us that makes the
+# tones and products orthogonal. The result is a list of run names and decks, tones0 the first level
+proc model::tones_runs {header root code levels settle step} {
+    set runs {}
     set index 0
     foreach level $levels {
-        append deck "alterparam tone=[emf_amplitude $level 50]\nreset\n"
+        set deck "$header[bench::receive_path $root $code].param tone=[emf_amplitude $level 50]\n"
+        append deck "vfirst emf middle dc 0 sin(0 {tone} 401e6)\nvsecond middle 0 dc 0 sin(0 {tone} 402e6)\n"
+        append deck ".control\nset num_threads=1\nsave v(xcore.gate) v(rf_out)\n"
         append deck "tran $step [expr {$settle + 1e-6}] $settle $step\n"
-        append deck "wrdata tones${index}_gate.txt v(xcore.gate)\nwrdata tones${index}_output.txt v(rf_out)\ndestroy all\n"
+        append deck "wrdata tones${index}_gate.txt v(xcore.gate)\nwrdata tones${index}_output.txt v(rf_out)\n"
+        append deck ".endc\n.end\n"
+        lappend runs tones$index $deck
         incr index
     }
-    append deck ".endc\n.end\n"
-    return $deck
+    return $runs
 }
 
 # phasors at 400 to 403 MHz at the gate and at rf_out for each level of tones_deck

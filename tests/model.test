@@ -61,29 +61,6 @@ test phasor-known {a tone's cosine and sine parts come back as its phasor} -body
     list [format %.6f $re] [format %.6f $im]
 } -result {0.300000 -0.400000}
 
-test cubic-known {compression of a pure cubic gives its coefficient back, sign and size} -body {
-    set k3 -10.0
-    set gains {}
-    foreach amplitude {0.005 0.06} {
-        lassign [cubic_samples $k3 $amplitude 400e6 20e-9 1200] times values
-        set output [model::magnitude [lindex [model::phasors $times $values {400e6}] 0]]
-        lappend gains $amplitude [expr {$output / $amplitude}]
-    }
-    close_to [model::cubic {*}$gains] $k3 0.05
-} -result 1
-
-test cubic-expanding {an expanding cubic keeps its positive sign} -body {
-    format %.3f [model::cubic 0.01 1.0 0.1 [expr {1 + 0.75 * 4.0 * (0.01 - 0.0001)}]]
-} -result 4.000
-
-test cubic-order {the amplitudes given the wrong way round are an error} -body {
-    model::cubic 0.1 0.99 0.01 1.0
-} -returnCodes error -result {the large amplitude is not larger than the small one}
-
-test cubic-garbled {a garbled gain is an error} -body {
-    model::cubic 0.01 1.0 0.1 0.9x
-} -returnCodes error -match glob -result {*not a finite number*}
-
 test iip3-known {two tones through a pure cubic give the intercept 4/3 over k3} -body {
     set k3 -10.0
     set intercept [expr {sqrt(4.0 / (3 * abs($k3)))}]
