@@ -40,16 +40,7 @@ if {$gm <= 0} {
 # step in less than half the time.
 set levels {-40 -35}
 set tone_settle 0.2e-6
-bench::simulate_together model $dir [model::tones_runs $header $root $best $levels $tone_settle 50p]
-set cubics {}
-set products {}
-set intercepts {}
-foreach level $levels result [model::tones_results $dir [llength $levels] $tone_settle] {
-    lassign $result gate_tones output_tones
-    lappend cubics [model::worse_cubic [model::intermodulation_cubics $gate_tones $output_tones]]
-    lappend products [model::product_db $output_tones]
-    lappend intercepts [model::iip3 $level $output_tones]
-}
+lassign [model::transistor_tones model $dir $header $root $best $levels $tone_settle 50p] cubics products intercepts
 set k3 [model::cubic_mean $cubics]
 set slope [measure::slope $levels $products]
 if {$slope < 2.5 || $slope > 3.5} {

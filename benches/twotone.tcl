@@ -24,16 +24,7 @@ set best [measure::best $gains]
 set levels {-41 -38 -35}
 set settle 0.6e-6
 # the levels run side by side, a process of one thread each
-bench::simulate_together twotone $dir [model::tones_runs $header $root $best $levels $settle 20p]
-set cubics {}
-set products {}
-set intercepts {}
-foreach level $levels result [model::tones_results $dir [llength $levels] $settle] {
-    lassign $result gate_tones output_tones
-    lappend cubics [model::worse_cubic [model::intermodulation_cubics $gate_tones $output_tones]]
-    lappend products [model::product_db $output_tones]
-    lappend intercepts [model::iip3 $level $output_tones]
-}
+lassign [model::transistor_tones twotone $dir $header $root $best $levels $settle 20p] cubics products intercepts
 
 foreach level $levels intercept $intercepts {
     show iip3_[expr {-$level}]_dbm $intercept

@@ -377,10 +377,12 @@ recalibrates, asleep or not.
 
 The current asleep is taken from the operating point with sleep asserted,
 which is the state that a long sleep leaves, with the reference fed from a
-supply of its own. At ff, 85 C and 1.32 V it is 0.84 uA (at most 1 uA, own),
-and a hand run of that operating point with each block on a supply of its
-own, before the servo's start switch was added, put 0.73 uA in the core, bias
-and buffer and 0.11 uA in the calibration blocks. The wake bench
+supply of its own. At ff, 85 C and 1.32 V it is 0.84 uA (at most 1 uA, own):
+0.73 uA in the core, bias and buffer and 0.11 uA in the calibration blocks,
+which the bench reads through a 0 V source of their own (``signoff sim
+signoff/alrim.toml sleep --corner ff_cold --at temp=85`` on the circuits of
+commit 0da1158, extracted core, with that source added to the bench). The
+wake bench
 starts from the same operating point at the code of highest small-signal
 gain, releases sleep, drives fast for 8 clock cycles as alrim_cal does, and
 compares the -30 dBm tone's gain over the 60 periods that end 1 us later with

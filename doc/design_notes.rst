@@ -510,6 +510,9 @@ no longer run (see the run time with sleep below).
 
 The two-tone bench reads three levels at a 20 ps step after 0.6 us of
 settling. Every IIP3 below is referred to the available power of one tone.
+The figures are from ``make twotone`` on the circuits of commit b807a19,
+which no later commit changes; the target was not run again after its levels
+were put side by side.
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +563,7 @@ and -35 dBm gave -7.61 dBm at -45 dBm at ff_cold and -6.31 dBm at ss_cold,
 
 ngspice's floor was checked on both sides at ss_cold. The model's two-tone
 with k3 set to 0 reads products at -187 dBV, against -60 dBV with
-k3 = -9.39 per V2. On the transistors, a deck from ``model::tones_deck`` run
+k3 = -9.39 per V2. On the transistors, a deck of the model bench's tones run
 in ngspice with the model bench's ss_cold header reads products at -177 dBV
 with tones of -70 dBm, where a cubic of the same intercept would give
 -182 dBV, and at -92 dBV with tones of -40 dBm, so the products that set k3
@@ -1042,3 +1045,10 @@ of the time:
   prints the same figures as before to the last digit (k3 -2.76942 per V2,
   IIP3 -5.03106 dBm); the transistors' two-tone bench runs its three levels
   the same way.
+
+The first cut of ``bench::simulate_together`` opened each ngspice run as a
+pipeline for reading while its output went to files, which Tcl refuses
+("standard output was redirected"); its unit test failed on that, and the
+runs are now opened for writing. With both changes, ``.ci/run`` on a clean
+clone at commit 0da1158 took 27 min 48 s: the main configuration's rows took
+1310 s and its faults 327 s, with the same figures as at 66d6775.

@@ -267,6 +267,22 @@ proc model::tones_results {dir count settle} {
     return $results
 }
 
+# the transistors' tones at every level side by side, read back as each level's cubic of the side with
+# the larger product, its product in dBV and its intercept in dBm
+proc model::transistor_tones {bench dir header root code levels settle step} {
+    bench::simulate_together $bench $dir [tones_runs $header $root $code $levels $settle $step]
+    set cubics {}
+    set products {}
+    set intercepts {}
+    foreach level $levels result [tones_results $dir [llength $levels] $settle] {
+        lassign $result gate_tones output_tones
+        lappend cubics [worse_cubic [intermodulation_cubics $gate_tones $output_tones]]
+        lappend products [product_db $output_tones]
+        lappend intercepts [iip3 $level $output_tones]
+    }
+    return [list $cubics $products $intercepts]
+}
+
 # each code's phasors at ant, rf_in, gate, out and rf_out, with its gain and S11 in dB
 proc model::sweep_results {figures} {
     set phasors [dict create]

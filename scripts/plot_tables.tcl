@@ -6,19 +6,10 @@ if {[llength $argv] != 3} {
     exit 1
 }
 lassign $argv curves_run cal_run out
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 set corners {tt ss_hot_bcs}
 set codes {0 4 8 12 15}
-
-proc slurp {path} {
-    if {![file exists $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 proc spit {path text} {
     file mkdir [file dirname $path]
@@ -31,7 +22,7 @@ proc spit {path text} {
 # rows of numbers from a wrdata file, which must hold a curve
 proc rows {path} {
     set rows {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [bench::slurp $path] \n] {
         if {[string trim $line] eq ""} {
             continue
         }
@@ -88,7 +79,7 @@ proc labels {path settings} {
 
 # corner conditions and extracted cells, read from the run itself
 proc corner {folder} {
-    set header [slurp [file join $folder header.spice]]
+    set header [bench::slurp [file join $folder header.spice]]
     if {![regexp {cornerMOSlv\.lib mos_(\w+)} $header -> process]
             || ![regexp {cornerRES\.lib res_(\w+)} $header -> passives]
             || ![regexp -line {^\.temp\s+(\S+)} $header -> temp]
@@ -148,10 +139,10 @@ labels [file join $out noise_figure labels.gp] [dict create \
 
 # calibration transient, the bank code from its four bits against vddd/2
 set folder [file join $cal_run spec cal tt]
-if {![regexp -line {^\.param vddd=(\S+)} [slurp [file join $folder header.spice]] -> vddd]} {
+if {![regexp -line {^\.param vddd=(\S+)} [bench::slurp [file join $folder header.spice]] -> vddd]} {
     error "[file join $folder header.spice] does not set vddd"
 }
-if {![regexp -line {^t_done\s*=\s*(\S+)} [slurp [file join $folder transient.log]] -> done]} {
+if {![regexp -line {^t_done\s*=\s*(\S+)} [bench::slurp [file join $folder transient.log]] -> done]} {
     error "[file join $folder transient.log] has no t_done"
 }
 set rows [rows [file join $folder calibration.txt]]

@@ -148,7 +148,7 @@ C {lab_pin.sym} 20 470 0 0 {name=lz1 lab=rep}
 C {lab_pin.sym} -20 500 0 0 {name=lz2 lab=awake}
 C {lab_pin.sym} 20 530 0 0 {name=lz3 lab=rep_sink}
 C {lab_pin.sym} 20 500 0 0 {name=lz4 lab=vss}
-T {series switches open the replica sink and the servo tail; wide, so their drop leaves the legs' drain voltage} 40 440 0 0 0.2 0.2 {}
+T {series switches open the replica sink (8 um for its 50 uA) and the servo tail (2 um for its 4.6 uA), so their drop leaves the legs' drain voltage} 40 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=MZT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 0 {name=lz5 lab=tail}
 C {lab_pin.sym} 280 500 0 0 {name=lz6 lab=awake}
@@ -171,13 +171,13 @@ C {lab_pin.sym} 920 470 0 0 {name=lz13 lab=vbn}
 C {lab_pin.sym} 880 500 0 0 {name=lz14 lab=asleep}
 C {lab_pin.sym} 920 530 0 0 {name=lz15 lab=vss}
 C {lab_pin.sym} 920 500 0 0 {name=lz16 lab=vss}
-T {holds vbn and the follower's sink off} 940 500 0 0 0.2 0.2 {}
+T {holds vbn and the follower's sink off; 2 um, as it carries no current once vbn is held} 940 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MZP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=lz17 lab=vdd}
 C {lab_pin.sym} 1180 500 0 0 {name=lz18 lab=awake}
 C {lab_pin.sym} 1220 530 0 0 {name=lz19 lab=vbp}
 C {lab_pin.sym} 1220 500 0 0 {name=lz20 lab=vdd}
-T {holds vbp, the core pmos and its replica off} 1240 500 0 0 0.2 0.2 {}
+T {holds vbp, the core pmos and its replica off; 2 um, as it carries no current once vbp is held} 1240 500 0 0 0.2 0.2 {}
 T {minimum inverter for awake} 1500 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 560 0 0 {name=MZIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 530 0 0 {name=lz21 lab=awake}
