@@ -97,13 +97,13 @@ servo starts by itself.
      - -0.55
      - 1.01
      - 0.37
-   * - Servo's phase margin, ``stab`` (deg)
+   * - Servo's phase margin, ``stab`` at commit f19b780 (deg)
      - at least 45 (own)
-     - 137
-     - 132
-     - 136
-     - 142
-     - 134
+     - 42.8, missed
+     - 47.9
+     - 43.9, missed
+     - 38.4, missed
+     - 45.4
    * - Bias settled after 90 percent supply, ``system`` (ns)
      - at most 1000
      - 590
@@ -551,9 +551,13 @@ Performance
 The rows are taken on the extracted core at the code that calibration chose
 at each corner, with the other cells as schematics with their estimated wire
 loads. Every figure below comes from ``signoff run signoff/alrim.toml`` in the
-``.ci/run`` on a clean clone at commit 66d6775, where every row was met. The
-run's only failure was the faults check's refusal of a fault patch whose
-opening lines had been lost, and no circuit has changed since they were
+``.ci/run`` on a clean clone at commit 66d6775, but for the two phase margins,
+which come from ``signoff sim signoff/alrim.toml stab`` at commit f19b780, on the
+same circuits, with each crossing's phase read from DC (see Stability). Every
+locked row is met. The project's own row for the bias's replica servo is
+missed at tt, ss_cold and ff_cold and is listed in ``signoff/pending``. The
+run at 66d6775 had one failure, the faults check's refusal of a fault patch
+whose opening lines had been lost, and no circuit has changed since they were
 restored. The receive current is bounded at tt only and is printed at every
 corner. The calibration's mismatch row on 8 fixed-seed samples at tt reads a
 shortfall of 0.000 to 0.052 dB (at most 0.5 dB).
@@ -791,20 +795,20 @@ rerun with this design, and no schematic figures are given.
      - 12
    * - Phase margin, worst of 16 codes (deg)
      - at least 45
-     - extracted, ``stab``
-     - 83.1
-     - 84.0
-     - 85.3
-     - 82.1
-     - 81.1
+     - extracted, ``stab`` at f19b780
+     - 75.9
+     - 75.7
+     - 75.8
+     - 75.8
+     - 75.2
    * - Phase margin of the bias's replica servo (deg)
      - at least 45 (own)
-     - extracted, ``stab``
-     - 137
-     - 132
-     - 136
-     - 142
-     - 134
+     - extracted, ``stab`` at f19b780
+     - 42.8, missed
+     - 47.9
+     - 43.9, missed
+     - 38.4, missed
+     - 45.4
 
 The model's IIP3 is lowest at ss_cold, where the inverter's gm, and so the
 gain ahead of the follower, is highest with the current held. The transistors'
@@ -1109,11 +1113,26 @@ Stability
 ---------
 
 The stab deck breaks the feedback loop between the core's output and the
-feedback resistor with a Tian probe, with the coil, the pad and the source in
-place, and takes the worst phase margin of the 16 codes. It runs on the
-extracted core in both configurations. The worst margin is 81.4 degrees, at ss_hot_bcs, and 83 to 87 degrees at the crossings. The same
-deck breaks the bias's replica servo at rep, at the reset code, and its worst
-margin is 129 degrees at the five corners and 122 degrees at the crossings.
+feedback resistor with a Tian probe, with the 50 ohm source behind the coil,
+the pad and the ESD pair in place, and takes the worst phase margin of the 16
+codes. At the reset code it breaks the bias's replica servo where vbp leaves
+alrim_bias for the core, which both of the servo's paths pass: through the
+replica to rep, and through the inverter to out, which the servo reads
+through 200 kohm. Both loops are swept from 1 Hz, and the phase of each unity
+crossing is read from 0 degrees, a negative loop's phase at DC. A loop more
+than 1 degree from 0 at 1 Hz, or with no unity crossing, prints no figure. The
+deck runs on the extracted core in both configurations.
+
+The core's loop has a worst margin of 75.2 degrees at the five corners
+(ss_hot_bcs) and 75.2 to 76.4 degrees at the crossings. The servo has 51.2 to
+57.2 dB of return ratio at DC at the five corners (49.6 to 54.6 dB at the
+crossings) and one unity crossing, at 25 to 56 MHz. Its margin is 38.4 to 47.9
+degrees at the five corners and 39.1 to 57.7 degrees at the crossings: under
+the project's own 45 degrees at tt, ss_cold and ff_cold, and at the
+ss_cold_bcs, sf_typ and fs_typ crossings, and positive everywhere. The row
+stands in ``signoff/pending``. These figures come from ``signoff sim
+signoff/alrim.toml stab`` and ``signoff sim benches/crossings.toml stab`` at
+commit f19b780, on the extracted core.
 
 Crossings
 ---------
@@ -1128,8 +1147,9 @@ Open items
 
 Every part of the specification is built, and every locked row is met at
 every corner on the extracted core. ``signoff/pending`` lists the design's
-own open items with their reasons: det's settling at the strobe within the
-plan's 0.1 mV, the noise figure with the core's wire resistance, the
+own open items with their reasons: the replica servo's phase margin against
+the project's own 45 degrees, det's settling at the strobe within the plan's
+0.1 mV, the noise figure with the core's wire resistance, the
 schematic's centring, the comparator's random offset against the plan's
 2 mV, the time of one calibration transient against the aim of 5 minutes,
 the antenna deck that signoff cannot take, the unmet stretch rows, the

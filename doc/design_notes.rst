@@ -272,7 +272,9 @@ sf and fs at 27 C and 1.2 V. The power-up deck ``system`` was not run there.
   best code lies within codes 5 to 10. Hold ends every track within
   0.03 mV of det, and det at the strobe is within 0.62 mV of its settled
   value (the open item of the notes above).
-* ``stab``: the worst phase margin of the 16 codes is 79 to 84 degrees.
+* ``stab``: its figures from this run read each crossing's phase from the
+  sweep's first point, not from DC, and are not given; the crossings with the
+  bonded input below give the present design's margins.
 * ``detector``: the hold's acquisition error after 20 ns is 0.009 to
   0.025 mV, ripple at most 0.055 mV and settling 63 to 71 ns. Its slope at
   the bench's fixed 79 mV point is 11.8 to 18.1 mV/dB, which is not the
@@ -451,7 +453,8 @@ The circuit fault was first aimed at the stab deck, the shortest bench with a
 row. Slips tried there all raised the phase margin: the buffer's load at ten
 times its length (98 degrees at ff_cold), the buffer's coupling capacitor at a
 tenth of its side (98 degrees) and the bias replica at ten times its width
-(93 degrees). The loop keeps its margin because the inverter's output pole
+(93 degrees), each read, as the deck then read, from the phase at 100 kHz and
+not from DC. The loop keeps its margin because the inverter's output pole
 dominates. The planted fault is the replica's dropped decimal point, which
 raises the receive current to about 2.9 mA at tt, and it is aimed at the
 receive-current row of ``system``, which runs at tt alone.
@@ -644,8 +647,14 @@ alrim_core, beside the inverter PMOS, and alrim_bias sinks a mirrored current
 from its drain. A small servo (an NMOS pair of 10/1 um on a 4.6 uA tail with a
 PMOS mirror, 2 pF from vbp to vdd) drives vbp until the replica's drain sits at
 the inverter's output, which it reads through 200 kohm so that the tone stays
-off the servo. The servo's own loop has 26.5 dB of gain and 127 to 136 degrees
-of margin at the five corners (``stab`` on the schematic).
+off the servo. Broken at vbp, which both of its paths pass (through the
+replica to rep, and through the inverter to out), the servo's loop has 51.2 to
+57.2 dB of return ratio at DC, crosses unity at 32 to 55 MHz, and has 42.8,
+47.9, 43.9, 38.4 and 45.4 degrees of phase margin at tt, ss_hot, ss_cold,
+ff_cold and ss_hot_bcs, short of the project's own 45 degrees at three of
+them (``signoff sim signoff/alrim.toml stab`` at commit f19b780, extracted
+core). The circuit was not changed for it, and the row stands in
+``signoff/pending``.
 
 The first sinks were single fingers of 6 and 14 um on the 1 um reference
 diode. Their narrow-width mismatch with the diode gave 13 percent more
@@ -897,8 +906,11 @@ power-up deck ``system`` was not run there.
 * ``bank``: the best code by small-signal gain is 8 or 9, with 6 to 9 codes
   meeting -10 dB.
 * ``current``: 0.519 to 0.530 mA, within 2 percent of tt's 0.529 mA.
-* ``stab``: the worst phase margin of the 16 codes is 83 to 87 degrees, and
-  the servo's 122 to 136 degrees.
+* ``stab``, rerun alone at commit f19b780 (``signoff sim benches/crossings.toml
+  stab``) with each crossing's phase read from DC and the servo broken at vbp:
+  the worst phase margin of the 16 codes is 75.2 to 76.4 degrees, and the
+  servo's 57.2, 57.7, 39.1, 42.2 and 43.5 degrees at ff_hot_low,
+  ff_hot_low_wcs, ss_cold_bcs, sf_typ and fs_typ.
 * ``detector``: ripple at most 0.055 mV and settling 63 to 71 ns.
 * ``comparator``: decisions take at most 12.2 ns, the trip points lie within
   2.5 to 4.5 mV, and the settled kick onto a floating hold is at most

@@ -494,3 +494,9 @@ crossings. R21 and R23's drawing of the other blocks are later work.
        -7.30 to -7.95 dBm).
      - Run by hand: ``make twotone`` at ff_cold and ss_cold beside the
        model, recorded in the design notes.
+   * - R27
+     - The servo, broken at rep, was read from its -180 degree start: 43
+       degrees printed as 137.
+     - medium
+     - Broken at vbp, every crossing read from DC; its misses are listed.
+     - Run now: servo_stability of ``stab``.

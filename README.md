@@ -47,11 +47,15 @@ calibrated code, and a wake repeats only the bias wait.
 
 Figures at the five corners, on the extracted core with the other cells as
 schematics, from `signoff run signoff/alrim.toml` in the `.ci/run` on a clean
-clone at commit 66d6775. Every row was met there; the run's one failure was
-the faults check's refusal of a fault patch whose opening lines had been lost,
-and those lines were restored with no change to any circuit. Rows marked
-"own" are the project's own, beyond the specification. IIP3 comes from the
-Verilog-A model, whose parameters the model bench takes from the extracted
+clone at commit 66d6775, but for the two phase margins, which come from
+`signoff sim signoff/alrim.toml stab` at commit f19b780, on the same circuits,
+with each crossing's phase read from DC. Every locked row is met. The
+project's own row for the bias's replica servo is missed at tt, ss_cold and
+ff_cold and is listed in `signoff/pending`. The run at 66d6775 had one
+failure, the faults check's refusal of a fault patch whose opening lines had
+been lost, and those lines were restored with no change to any circuit. Rows
+marked "own" are the project's own, beyond the specification. IIP3 comes from
+the Verilog-A model, whose parameters the model bench takes from the extracted
 core at each corner. The schematic was not rerun with this design, and no
 schematic figures are given. The datasheet (`doc/datasheet.rst`) has the full
 table, the calibration's internal figures, the bias, the bank's centring with
@@ -74,8 +78,8 @@ the pad, sleep, and the logic's benches and flow.
 | Receive current after power-up, code 8 (mA) | 0.503 to 0.555 (own) | extracted, `current` | 0.526 | 0.516 | 0.517 | 0.535 | 0.516 |
 | IIP3, tones at 401 and 402 MHz, code of highest gain (dBm) | at least -15 | model, `model` | -5.03 | -6.65 | -7.64 | -5.47 | -6.59 |
 | Model's gain less the transistors' at that code (dB) | within 1 | model against extracted, `model` | 0.149 | 0.083 | 0.007 | 0.200 | 0.176 |
-| Phase margin, worst of 16 codes (deg) | at least 45 | extracted, `stab` | 83.1 | 84.0 | 85.3 | 82.1 | 81.1 |
-| Phase margin of the bias's replica servo (deg) | at least 45 (own) | extracted, `stab` | 137 | 132 | 136 | 142 | 134 |
+| Phase margin, worst of 16 codes (deg) | at least 45 | extracted, `stab` at f19b780 | 75.9 | 75.7 | 75.8 | 75.8 | 75.2 |
+| Phase margin of the bias's replica servo (deg) | at least 45 (own) | extracted, `stab` at f19b780 | 42.8, missed | 47.9 | 43.9, missed | 38.4, missed | 45.4 |
 | Current from vdd asleep, reference apart (nA) | at most 1000 (own) | extracted, `sleep` | 13.8 | 18.8 | 0.5 | 25.8 | 18.8 |
 | Tone gain 1 us after a wake against its settled value (dB) | at most 0.5 (own) | extracted, `wake` | 0.019 | 0.046 | 0.236 | 0.045 | 0.055 |
 
