@@ -69,6 +69,9 @@ while run < 17
   * more than 1 degree away from 0 there is not decided
   let dc_gain = mag[0]
   let dc_phase = phase[0]
+  if run eq 16
+    let servo_dc_gain_db = dc_gain
+  end
   if abs(dc_phase) > 1
     echo stab: $probe at code $&code starts at $&dc_phase degrees at 1 Hz and is not a negative loop
     let undecided = undecided + 1
@@ -110,7 +113,6 @@ end
 * a loop not decided prints no figure, so its row fails
 if undecided eq 0
   echo pm_deg = $&loop_worst
-  let servo_dc_gain_db = dc_gain
   print servo_dc_gain_db
   print servo_unity_mhz
   echo servo_pm_deg = $&servo_worst

@@ -495,8 +495,8 @@ crossings. R21 and R23's drawing of the other blocks are later work.
      - Run by hand: ``make twotone`` at ff_cold and ss_cold beside the
        model, recorded in the design notes.
    * - R27
-     - The servo, broken at rep, was read from its -180 degree start: 43
-       degrees printed as 137.
+     - Broken at rep, the servo's return ratio starts in antiphase, and
+       the deck, reading from that start, printed 180 less the margin.
      - medium
-     - Broken at vbp, every crossing read from DC; its misses are listed.
+     - Broken at vbp, every crossing read from DC; misses listed.
      - Run now: servo_stability of ``stab``.
